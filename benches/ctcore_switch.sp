@@ -3,6 +3,8 @@ ctcore switch on-resistance and excitation drive settling
 * ctcore_switch.sp  switch resistance and drive settling of ctcore
 * ------------------------------------------------------------------------------
 
+.include $ROOT/spice/ca.spice
+
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------
@@ -41,7 +43,7 @@ rrng  rng_s rng 100
 * ------------------------------------------------------------------------------
 * Core, bench sensor and proof-mass wiring
 * ------------------------------------------------------------------------------
-xdut vdd 0 vexc vcm s1 s2 pm op on voutp voutn azi az ree re x ls rng ctcore
+xdut vdd 0 vexc vcm s1 s2 pm op on voutp voutn azi az ree re x ls rng ctblock
 * The 1 pF on PM stands for the pad and the wiring to the sensor.
 csense1 pm s1 100f
 csense2 pm s2 100f
@@ -87,8 +89,8 @@ foreach level $mid $lo $hi
   op
   let current = i(vs2)
   let r_total = $probe/current
-  let r_outer = (v(op) - v(xdut.azi_midp))/current
-  let r_inner = (v(xdut.azi_midp) - v(s2))/current
+  let r_outer = (v(op) - v(xdut.xcore.azi_midp))/current
+  let r_inner = (v(xdut.xcore.azi_midp) - v(s2))/current
   echo "r_azi_$tag = $&r_total"
   echo "r_azi_outer_$tag = $&r_outer"
   echo "r_azi_inner_$tag = $&r_inner"
@@ -158,8 +160,8 @@ foreach level $mid $lo $hi
   alter vop dc = $&drive
   op
   let current = -i(vop)
-  let r_ls = (v(op) - v(xdut.clsp))/current
-  let r_ree = (v(xdut.clsp) - v(vcm))/current
+  let r_ls = (v(op) - v(xdut.xcore.clsp))/current
+  let r_ree = (v(xdut.xcore.clsp) - v(vcm))/current
   echo "r_ls_$tag = $&r_ls"
   echo "r_ree_$tag = $&r_ree"
 end
@@ -182,7 +184,7 @@ foreach level $mid $lo $hi
   shift tags
   alter voutp dc = $level
   ac lin 1 10meg 10meg
-  let tau = imag(v(voutp)/v(xdut.cfp1))/(2*pi*10meg)
+  let tau = imag(v(voutp)/v(xdut.xcore.cfp1))/(2*pi*10meg)
   let r_total = real(tau)/$unitcap
   echo "r_rng_out_$tag = $&r_total"
 end
@@ -191,7 +193,7 @@ alter voutp dc = $mid
 alter vrng dc = 0
 alter @vcm[acmag] = 1
 ac lin 1 10meg 10meg
-let tau = imag(v(vcm)/v(xdut.cfp1))/(2*pi*10meg)
+let tau = imag(v(vcm)/v(xdut.xcore.cfp1))/(2*pi*10meg)
 let r_total = real(tau)/$unitcap
 echo "r_rng_vcm = $&r_total"
 alter @vcm[acmag] = 0
@@ -211,8 +213,8 @@ let half = $supply/2
 let near = 0.9 - 0.1m
 meas tran pm_rise when v(pm)=$&near rise=1 td=20n
 meas tran pm_fall when v(pm)=0.1m fall=1 td=220n
-meas tran cr_fall when v(xdut.cr_drive)=0.1m fall=1 td=20n
-meas tran cr_rise when v(xdut.cr_drive)=$&near rise=1 td=220n
+meas tran cr_fall when v(xdut.xcore.cr_drive)=0.1m fall=1 td=20n
+meas tran cr_rise when v(xdut.xcore.cr_drive)=$&near rise=1 td=220n
 let t_pm_rise_ns = (pm_rise - 20.5n)*1e9
 let t_pm_fall_ns = (pm_fall - 220.5n)*1e9
 let t_cr_fall_ns = (cr_fall - 20.5n)*1e9

@@ -20,9 +20,10 @@ vinjp OPL OP  dc 0 ac 0
 vinjn ONL ON  dc 0 ac 0
 iinjp 0   OPL dc 0 ac 0
 iinjn 0   ONL dc 0 ac 0
-xcore VDD 0 VEXC VCM S1 S2 PM OPL ONL VOUTP VOUTN AZI AZ REE RE X LS RNG ctcore
+xctb  VDD 0 VEXC VCM S1 S2 PM OPL ONL VOUTP VOUTN AZI AZ REE RE X LS RNG ctblock
 
 xsw   VDD 0 VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TRE TR HD shsw
+xshw  0 VOUTP VOUTN TOPP TOPN OUTP OUTN sh_routes
 xbp   VDD 0 VCM TOPP OUTPB NB PB NC PC shbuf
 xbn   VDD 0 VCM TOPN OUTN NB PB NC PC shbuf
 vbinj OUTP OUTPB dc 0 ac 0

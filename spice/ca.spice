@@ -1,8 +1,40 @@
 * ------------------------------------------------------------------------------
-* ca.spice  charge amplifier: OTA and charge-transfer core
+* ca.spice  charge amplifier: OTA, charge-transfer core and drivers
 * ------------------------------------------------------------------------------
 
 .subckt ca VDD VSS VEXC VCM S1 S2 PM VOUTP VOUTN AZI AZ REE RE X LS RNG NB PB NC PC
 xota  VDD VSS S1 S2 OP ON VCM NB PB NC PC ota_fd
-xcore VDD VSS VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG ctcore
+xctb  VDD VSS VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG ctblock
 .ends ca
+
+* ------------------------------------------------------------------------------
+* Core with its drivers
+* ------------------------------------------------------------------------------
+
+* The benches that cut the OTA outputs from the core use this level too
+.subckt ctblock VDD VSS VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG
+xdrv  VDD VSS AZI AZ REE RE X LS RNG
++     azi_buf azi_bar az_buf az_bar re_buf re_bar ree_buf ree_bar
++     ls_buf ls_bar x_buf x_bar rng_buf rng_bar ctdrv
+xcore VDD VSS VEXC VCM
++     azi_buf azi_bar az_buf az_bar re_buf re_bar ree_buf ree_bar
++     ls_buf ls_bar x_buf x_bar rng_buf rng_bar
++     S1 S2 PM OP ON VOUTP VOUTN ctcore
+xwire VSS S1 S2 OP ON VOUTP VOUTN ca_routes
+.ends ctblock
+
+* ------------------------------------------------------------------------------
+* Route estimates
+* ------------------------------------------------------------------------------
+
+* Schematic-only loads of the routes between ota_fd, ctcore, ctdrv and the
+* sample-and-hold, which no drawn cell carries. The core's own wiring comes
+* from its extraction.
+.subckt ca_routes VSS S1 S2 OP ON VOUTP VOUTN
+cs1   S1    VSS 10f
+cs2   S2    VSS 10f
+cop   OP    VSS 10f
+con   ON    VSS 10f
+coutp VOUTP VSS 10f
+coutn VOUTN VSS 10f
+.ends ca_routes

@@ -11,7 +11,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 220 {}
+B 4 -80 -20 80 360 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -24,6 +24,48 @@ T {VEXC} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VCM dir=in}
 L 4 -100 60 -80 60 {}
 T {VCM} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=azi_buf dir=in}
+L 4 -100 80 -80 80 {}
+T {azi_buf} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=azi_bar dir=in}
+L 4 -100 100 -80 100 {}
+T {azi_bar} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=az_buf dir=in}
+L 4 -100 120 -80 120 {}
+T {az_buf} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=az_bar dir=in}
+L 4 -100 140 -80 140 {}
+T {az_bar} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=re_buf dir=in}
+L 4 -100 160 -80 160 {}
+T {re_buf} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=re_bar dir=in}
+L 4 -100 180 -80 180 {}
+T {re_bar} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=ree_buf dir=in}
+L 4 -100 200 -80 200 {}
+T {ree_buf} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=ree_bar dir=in}
+L 4 -100 220 -80 220 {}
+T {ree_bar} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=ls_buf dir=in}
+L 4 -100 240 -80 240 {}
+T {ls_buf} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=ls_bar dir=in}
+L 4 -100 260 -80 260 {}
+T {ls_bar} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=x_buf dir=in}
+L 4 -100 280 -80 280 {}
+T {x_buf} -75 274 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=x_bar dir=in}
+L 4 -100 300 -80 300 {}
+T {x_bar} -75 294 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=rng_buf dir=in}
+L 4 -100 320 -80 320 {}
+T {rng_buf} -75 314 0 0 0.15 0.15 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=rng_bar dir=in}
+L 4 -100 340 -80 340 {}
+T {rng_bar} -75 334 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=S1 dir=inout}
 L 4 80 0 100 0 {}
 T {S1} 75 -6 0 1 0.15 0.15 {}
@@ -45,26 +87,5 @@ T {VOUTP} 75 94 0 1 0.15 0.15 {}
 B 5 97.5 117.5 102.5 122.5 {name=VOUTN dir=out}
 L 4 80 120 100 120 {}
 T {VOUTN} 75 114 0 1 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=AZI dir=in}
-L 4 -100 80 -80 80 {}
-T {AZI} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=AZ dir=in}
-L 4 -100 100 -80 100 {}
-T {AZ} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=REE dir=in}
-L 4 -100 120 -80 120 {}
-T {REE} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=RE dir=in}
-L 4 -100 140 -80 140 {}
-T {RE} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=X dir=in}
-L 4 -100 160 -80 160 {}
-T {X} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=LS dir=in}
-L 4 -100 180 -80 180 {}
-T {LS} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=RNG dir=in}
-L 4 -100 200 -80 200 {}
-T {RNG} -75 194 0 0 0.15 0.15 {}
 T {@symname} -40 -50 0 0 0.25 0.25 {}
 T {@name} -40 -70 0 0 0.2 0.2 {}

@@ -231,32 +231,3 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l133 sig_type=std_logic lab=hd_buf}
 C {lab_pin.sym} 1620 -70 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 -100 0 0 {name=l135 sig_type=std_logic lab=hd_bar}
 C {lab_pin.sym} 1620 -100 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {------------------------------------------------------------
-Wire estimates
-------------------------------------------------------------} 0 50 0 0 0.3 0.3 {}
-T {Ideal capacitors for the routing not drawn yet, 10 fF on the top plates,
-the bottom plates and the buffer outputs.} 0 130 0 0 0.2 0.2 {}
-C {capa.sym} 50 300 0 0 {name=Cwire_topp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 50 270 0 1 {name=l137 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 50 330 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {wire estimate 10f} 70 305 0 0 0.15 0.15 {}
-C {capa.sym} 250 300 0 0 {name=Cwire_topn m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 250 270 0 1 {name=l139 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 250 330 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {wire estimate 10f} 270 305 0 0 0.15 0.15 {}
-C {capa.sym} 450 300 0 0 {name=Cwire_botp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 450 270 0 1 {name=l141 sig_type=std_logic lab=botp}
-C {lab_pin.sym} 450 330 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {wire estimate 10f} 470 305 0 0 0.15 0.15 {}
-C {capa.sym} 650 300 0 0 {name=Cwire_botn m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 650 270 0 1 {name=l143 sig_type=std_logic lab=botn}
-C {lab_pin.sym} 650 330 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {wire estimate 10f} 670 305 0 0 0.15 0.15 {}
-C {capa.sym} 850 300 0 0 {name=Cwire_outp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 850 270 0 1 {name=l145 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 850 330 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {wire estimate 10f} 870 305 0 0 0.15 0.15 {}
-C {capa.sym} 1050 300 0 0 {name=Cwire_outn m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1050 270 0 1 {name=l147 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1050 330 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {wire estimate 10f} 1070 305 0 0 0.15 0.15 {}
