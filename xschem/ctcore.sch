@@ -269,8 +269,10 @@ Phase switches
 T {azi closes T switches from each OTA output to the opposite input. While azi is low the
 middle node is held at VCM, so an OTA output near a rail cannot leak into a sense node
 through the off lvt gates. The sense nodes only sit at VCM plus a few mV, so the inner leg
-is a lone lvt nfet with no pfet and no dummy: it is the only device whose threshold
-mismatch reaches a sense node, and the lvt nfet coefficient is half the pfet one.} 0 160 0 0 0.2 0.2 {}
+is a lone lvt nfet with no pfet and no dummy, because the lvt nfet's threshold mismatch
+is half the pfet's. Its injected charge mismatch scales with the root of its area, so it
+is 4/0.15, as small as the sample-phase loop allows (51 degrees at ss -40 C with 2 pF).
+The outer 14/0.15 with 14/0.35 pair is 0.8 kOhm at VCM and ss -40 C 1.62 V.} 0 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M29 L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l149 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 20 430 0 1 {name=l150 sig_type=std_logic lab=azi_midp}
