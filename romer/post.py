@@ -26,7 +26,7 @@ def read_params(path):
     params = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 2:
             raise PostError(f"{path}:{number}: expected 'name value'")
@@ -125,21 +125,40 @@ def toggles(held):
     return [i for i in range(1, len(held)) if held[i].range != held[i - 1].range]
 
 
-def range_toggle(folder, vdd, count=8, final=9):
+def after_toggle(held, first, count):
+    """The count samples from a change of range, with one range and one dC."""
+    run = held[first:first + count]
+    if len(run) < count:
+        raise PostError(f"run ends before sample {count} after the change at {held[first].time:.4g} s")
+    if any(s.range != run[0].range or s.dc != run[0].dc for s in run):
+        raise PostError(f"range or dC moves within {count} samples of the change at {held[first].time:.4g} s")
+    if run[0].dc == 0 or abs(run[0].dc) > S.RANGE_FS[run[0].range]:
+        raise PostError(f"dC of {run[0].dc * 1e15:.4g} fF after the change is not inside the full scale")
+    return run
+
+
+def range_toggle(folder, vdd, count=8, settled=9):
+    params = read_params(Path(folder) / "params.txt")
     table = wave(folder, extra=("voutp", "voutn"))
     held = S.held_samples(table, vdd)
     changes = toggles(held)
-    if len(changes) < 2:
-        raise PostError(f"{len(changes)} range changes in the run, expected two")
+    if len(changes) != 2:
+        raise PostError(f"{len(changes)} range changes in the run, expected one up and one down")
+    up, down = (after_toggle(held, first, settled) for first in changes)
+    if (up[0].range, down[0].range) != (1, 0):
+        raise PostError("the first change must go to the high range and the second back down")
+
     errors = []
-    for first in changes:
-        if first + final - 1 >= len(held):
-            raise PostError(f"run ends before sample {final} after the change at {held[first].time:.4g} s")
-        settled = held[first + final - 1]
-        eighth = held[first + count - 1]
-        if eighth.range != settled.range or eighth.dc != settled.dc:
-            raise PostError("range or dC changed before the settled sample")
-        errors.append(100 * abs(eighth.vod - settled.vod) / S.FULL_SCALE)
+    for run in (up, down):
+        eighth = run[count - 1]
+        ideal = eighth.dc * S.ideal_slope(params["vexc"], params["cf_unit"], eighth.range)
+        errors.append(100 * abs(eighth.vod - ideal) / S.FULL_SCALE)
+
+    # step between the ranges
+    if up[-1].dc != down[-1].dc:
+        raise PostError("the step between the ranges needs one dC in both")
+    ratio = down[-1].vod / up[-1].vod
+
     running = operating(table, held)
     vout = np.concatenate([table["voutp"][running], table["voutn"][running]])
     margin = min(vdd - vout.max(), vout.min())
@@ -147,6 +166,7 @@ def range_toggle(folder, vdd, count=8, final=9):
         "err8_pct": max(errors),
         "err8_up_pct": errors[0],
         "err8_down_pct": errors[1],
+        "step_ratio": ratio,
         "rail_margin_mv": 1e3 * margin,
     }
 

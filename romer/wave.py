@@ -14,12 +14,15 @@ class WaveError(RuntimeError):
 def read_table(path, names, complex_names=()):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Complex vectors take two columns (real, imaginary) under one name.
+    Complex vectors take two columns (real, imaginary) under one name. Lines
+    starting with # ahead of the header are skipped.
     """
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such file")
     lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two rows of data")
 

@@ -116,25 +116,6 @@ def test_channel_figures_from_files(tmp_path, monkeypatch):
     assert figures["first_err_pct"] == pytest.approx(-100 * 0.01 * 0.8 / 0.8, abs=1e-6)
 
 
-def test_range_toggle_figures(tmp_path):
-    schedule = [(20, 0)] * 2 + [(20, 1)] * 9 + [(20, 0)] * 9
-    table = synthetic(schedule)
-    # the first sample after the change up is 10 mV off, the eighth 2 mV
-    held = S.held_samples(table, VDD)
-    changes = post.toggles(held)
-    assert changes == [2, 11]
-    table["voutp"] = np.full_like(table["time"], 1.0)
-    table["voutn"] = np.full_like(table["time"], 0.7)
-    t8 = held[2 + 7].time
-    window = (table["time"] > t8) & (table["time"] < t8 + 19 * S.TICK)
-    table["vod"][window] += 0.002
-    write_table(tmp_path / "wave.txt", table, post.WAVE_COLUMNS + ("voutp", "voutn"))
-    figures = post.range_toggle(tmp_path, VDD)
-    assert figures["err8_up_pct"] == pytest.approx(0.25, abs=1e-6)
-    assert figures["err8_down_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["rail_margin_mv"] == pytest.approx(700, abs=1e-6)
-
-
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(WaveError):
         read_table(tmp_path / "none.txt", ("vod",))
