@@ -1,4 +1,4 @@
-stability: loop gains of the charge amplifier and the sample-and-hold buffers
+stability: loop gains of the charge amplifier, its boosters, the VCM buffer and the output buffers
 * ------------------------------------------------------------------------------
 * stability.sp  loop gains in each phase with 2 pF and 6 pF
 * ------------------------------------------------------------------------------
@@ -101,6 +101,40 @@ chsls2 xls2.xota.cm_slow 0 1e-18
 chfls6 xls6.xota.cm_fast 0 1e-18
 chsls6 xls6.xota.cm_slow 0 1e-18
 
+* Booster and VCM probes. A booster's output is held with 1 F for the
+* loop-killed run. The VCM buffer is driven through its divider node.
+ibnaz2 0 xaz2.xota.fold_n  dc 0 ac 0
+ibnaz6 0 xaz6.xota.fold_n  dc 0 ac 0
+ibnes2 0 xes2.xota.fold_n  dc 0 ac 0
+ibnes6 0 xes6.xota.fold_n  dc 0 ac 0
+ibnls2 0 xls2.xota.fold_n  dc 0 ac 0
+ibnls6 0 xls6.xota.fold_n  dc 0 ac 0
+ibpaz2 0 xaz2.xota.fold_p  dc 0 ac 0
+ibpaz6 0 xaz6.xota.fold_p  dc 0 ac 0
+ibpes2 0 xes2.xota.fold_p  dc 0 ac 0
+ibpes6 0 xes6.xota.fold_p  dc 0 ac 0
+ibpls2 0 xls2.xota.fold_p  dc 0 ac 0
+ibpls6 0 xls6.xota.fold_p  dc 0 ac 0
+ivmaz2 0 xaz2.xbias.vdiv   dc 0 ac 0
+ivmaz6 0 xaz6.xbias.vdiv   dc 0 ac 0
+ivmes2 0 xes2.xbias.vdiv   dc 0 ac 0
+ivmes6 0 xes6.xbias.vdiv   dc 0 ac 0
+ivmls2 0 xls2.xbias.vdiv   dc 0 ac 0
+ivmls6 0 xls6.xbias.vdiv   dc 0 ac 0
+
+chnaz2 xaz2.xota.boost_n 0 1e-18
+chnaz6 xaz6.xota.boost_n 0 1e-18
+chnes2 xes2.xota.boost_n 0 1e-18
+chnes6 xes6.xota.boost_n 0 1e-18
+chnls2 xls2.xota.boost_n 0 1e-18
+chnls6 xls6.xota.boost_n 0 1e-18
+chpaz2 xaz2.xota.boost_p 0 1e-18
+chpaz6 xaz6.xota.boost_p 0 1e-18
+chpes2 xes2.xota.boost_p 0 1e-18
+chpes6 xes6.xota.boost_p 0 1e-18
+chpls2 xls2.xota.boost_p 0 1e-18
+chpls6 xls6.xota.boost_p 0 1e-18
+
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
@@ -192,5 +226,72 @@ ac dec 20 1k 3g
 let ihold = -i(v.xaz2.vbinj)
 let itrack = -i(v.xls2.vbinj)
 wrdata sh_current.txt ihold itrack
+
+* boosters, closed and with the output held, one side at a time
+foreach c az2 az6 es2 es6 ls2 ls6
+  alter @i.x{$c}.ibinj[acmag] = 0
+  alter @ibn{$c}[acmag] = 1
+end
+ac dec 20 1k 3g
+let zaz2 = v(xaz2.xota.fold_n)
+let zaz6 = v(xaz6.xota.fold_n)
+let zes2 = v(xes2.xota.fold_n)
+let zes6 = v(xes6.xota.fold_n)
+let zls2 = v(xls2.xota.fold_n)
+let zls6 = v(xls6.xota.fold_n)
+wrdata boost_n_closed.txt zaz2 zaz6 zes2 zes6 zls2 zls6
+
+foreach c az2 az6 es2 es6 ls2 ls6
+  alter chn{$c} c = 1
+end
+ac dec 20 1k 3g
+let zaz2 = v(xaz2.xota.fold_n)
+let zaz6 = v(xaz6.xota.fold_n)
+let zes2 = v(xes2.xota.fold_n)
+let zes6 = v(xes6.xota.fold_n)
+let zls2 = v(xls2.xota.fold_n)
+let zls6 = v(xls6.xota.fold_n)
+wrdata boost_n_killed.txt zaz2 zaz6 zes2 zes6 zls2 zls6
+
+foreach c az2 az6 es2 es6 ls2 ls6
+  alter chn{$c} c = 1e-18
+  alter @ibn{$c}[acmag] = 0
+  alter @ibp{$c}[acmag] = 1
+end
+ac dec 20 1k 3g
+let zaz2 = v(xaz2.xota.fold_p)
+let zaz6 = v(xaz6.xota.fold_p)
+let zes2 = v(xes2.xota.fold_p)
+let zes6 = v(xes6.xota.fold_p)
+let zls2 = v(xls2.xota.fold_p)
+let zls6 = v(xls6.xota.fold_p)
+wrdata boost_p_closed.txt zaz2 zaz6 zes2 zes6 zls2 zls6
+
+foreach c az2 az6 es2 es6 ls2 ls6
+  alter chp{$c} c = 1
+end
+ac dec 20 1k 3g
+let zaz2 = v(xaz2.xota.fold_p)
+let zaz6 = v(xaz6.xota.fold_p)
+let zes2 = v(xes2.xota.fold_p)
+let zes6 = v(xes6.xota.fold_p)
+let zls2 = v(xls2.xota.fold_p)
+let zls6 = v(xls6.xota.fold_p)
+wrdata boost_p_killed.txt zaz2 zaz6 zes2 zes6 zls2 zls6
+
+* VCM buffer: closed-loop transfer from the divider node to VCM
+foreach c az2 az6 es2 es6 ls2 ls6
+  alter chp{$c} c = 1e-18
+  alter @ibp{$c}[acmag] = 0
+  alter @ivm{$c}[acmag] = 1
+end
+ac dec 20 1k 3g
+let haz2 = v(xaz2.vcm) / v(xaz2.xbias.vdiv)
+let haz6 = v(xaz6.vcm) / v(xaz6.xbias.vdiv)
+let hes2 = v(xes2.vcm) / v(xes2.xbias.vdiv)
+let hes6 = v(xes6.vcm) / v(xes6.xbias.vdiv)
+let hls2 = v(xls2.vcm) / v(xls2.xbias.vdiv)
+let hls6 = v(xls6.vcm) / v(xls6.xbias.vdiv)
+wrdata vcm_follow.txt haz2 haz6 hes2 hes6 hls2 hls6
 .endc
 .end

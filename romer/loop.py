@@ -26,6 +26,40 @@ def loop_gain(v_load, i_probe):
     return -(v_load + i_probe) / (1 + v_load + i_probe)
 
 
+def blackman_gain(z_closed, z_killed):
+    """Loop gain from the impedance at a node with the loop closed and with
+    the amplifier's output held, T = Zkilled / Zclosed - 1.
+
+    Holding the output gives the loop gain exactly where the output drives
+    only a gate; the gate's own capacitance to the node is the error.
+    """
+    z_closed = np.asarray(z_closed, dtype=complex)
+    z_killed = np.asarray(z_killed, dtype=complex)
+    if z_closed.shape != z_killed.shape or z_closed.ndim != 1:
+        raise LoopError("the two impedances need vectors of one length")
+    if not (np.all(np.isfinite(z_closed)) and np.all(np.isfinite(z_killed))):
+        raise LoopError("non-finite value in an impedance")
+    if np.any(z_closed == 0):
+        raise LoopError("zero closed-loop impedance")
+    return z_killed / z_closed - 1
+
+
+def follower_gain(h):
+    """Loop gain of a unity follower from its closed-loop transfer H from the
+    reference input to the output, T = H / (1 - H).
+
+    The amplifier is taken as v_out = A (v_ref - v_out), so T = A.
+    """
+    h = np.asarray(h, dtype=complex)
+    if h.ndim != 1:
+        raise LoopError("the transfer needs one vector")
+    if not np.all(np.isfinite(h)):
+        raise LoopError("non-finite value in the transfer")
+    if np.any(h == 1):
+        raise LoopError("a transfer of exactly one gives no loop gain")
+    return h / (1 - h)
+
+
 def phase_margin(frequency, gain):
     """Phase margin and unity-gain frequency of a loop gain vector.
 

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from .loop import LoopError, loop_gain, phase_margin
+from .loop import LoopError, blackman_gain, follower_gain, loop_gain, phase_margin
 from .wave import WaveError, read_table
 
 CASES = ("az2", "az6", "es2", "es6", "ls2", "ls6")
@@ -50,12 +50,30 @@ def margins(folder):
         gain = loop_gain(voltage[f"v{case}"], current[f"i{case}"])
         figures[f"pm_sh_{case}_deg"], figures[f"fu_sh_{case}_mhz"] = margin(frequency, gain, f"buffer {case}")
 
+    # boosters, by Blackman at the fold node
+    for side in ("n", "p"):
+        closed = complex_table(folder / f"boost_{side}_closed.txt", names)
+        killed = complex_table(folder / f"boost_{side}_killed.txt", names)
+        for case in CASES:
+            gain = blackman_gain(closed[f"z{case}"], killed[f"z{case}"])
+            figures[f"pm_boost_{side}_{case}_deg"], figures[f"fu_boost_{side}_{case}_mhz"] = \
+                margin(closed["frequency"], gain, f"booster {side} {case}")
+
+    # VCM buffer, from its closed-loop transfer
+    follow = complex_table(folder / "vcm_follow.txt", tuple(f"h{case}" for case in CASES))
+    for case in CASES:
+        gain = follower_gain(follow[f"h{case}"])
+        figures[f"pm_vcm_{case}_deg"], figures[f"fu_vcm_{case}_mhz"] = \
+            margin(follow["frequency"], gain, f"VCM buffer {case}")
+
     for name in list(figures):
         if name.startswith("fu_"):
             figures[name] /= 1e6
     figures["pm_ca_deg"] = min(figures[f"pm_dm_{case}_deg"] for case in CASES)
     figures["pm_cm_deg"] = min(figures[f"pm_cm_{case}_deg"] for case in CASES)
     figures["pm_sh_deg"] = min(figures["pm_sh_hold_deg"], figures["pm_sh_track_deg"])
+    figures["pm_boost_deg"] = min(figures[f"pm_boost_{side}_{case}_deg"] for side in ("n", "p") for case in CASES)
+    figures["pm_vcm_deg"] = min(figures[f"pm_vcm_{case}_deg"] for case in CASES)
     return figures
 
 

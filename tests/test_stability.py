@@ -27,14 +27,21 @@ def write_complex(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in values) + "\n")
 
 
-def write_bench(folder, dm, cm, sh):
+def write_bench(folder, dm, cm, sh, boost_n=None, boost_p=None, vcm=None):
     """Tables whose loops are the given loop-gain vectors (no shunt current)."""
+    boost_n = boost_n or loops([3e7] * 6)
+    boost_p = boost_p or loops([3e7] * 6)
+    vcm = vcm or loops([3e7] * 6)
     write_complex(folder / "dm_voltage.txt", {f"v{c}": -gain / (1 + gain) for c, gain in dm.items()})
     write_complex(folder / "dm_current.txt", {f"i{c}": np.zeros_like(gain) for c, gain in dm.items()})
     write_complex(folder / "cm_closed.txt", {f"z{c}": np.ones_like(gain) for c, gain in cm.items()})
     write_complex(folder / "cm_killed.txt", {f"z{c}": 1 + gain for c, gain in cm.items()})
     write_complex(folder / "sh_voltage.txt", {f"v{c}": -gain / (1 + gain) for c, gain in sh.items()})
     write_complex(folder / "sh_current.txt", {f"i{c}": np.zeros_like(gain) for c, gain in sh.items()})
+    for side, boost in (("n", boost_n), ("p", boost_p)):
+        write_complex(folder / f"boost_{side}_closed.txt", {f"z{c}": 2 / (1 + gain) for c, gain in boost.items()})
+        write_complex(folder / f"boost_{side}_killed.txt", {f"z{c}": 2 * np.ones_like(gain) for c, gain in boost.items()})
+    write_complex(folder / "vcm_follow.txt", {f"h{c}": gain / (1 + gain) for c, gain in vcm.items()})
 
 
 def loops(poles):
@@ -48,21 +55,56 @@ def expected(pole):
 @pytest.mark.parametrize("order", [1, -1])
 def test_each_case_and_the_worst(tmp_path, order):
     poles = [3e7, 1e7, 5e7, 8e7, 2e8, 6e7][::order]
+    sh = [2e7, 9e6][::order]
     write_bench(tmp_path, loops(poles), loops(poles[::-1]),
-                {"hold": two_pole(2e7), "track": two_pole(9e6)})
+                {"hold": two_pole(sh[0]), "track": two_pole(sh[1])},
+                boost_n=loops([4e7] * 6), boost_p=loops(poles), vcm=loops(poles[::-1]))
     figures = stability.margins(tmp_path)
     for case, pole in zip(stability.CASES, poles):
         assert figures[f"pm_dm_{case}_deg"] == pytest.approx(expected(pole), abs=0.05)
+        assert figures[f"pm_boost_p_{case}_deg"] == pytest.approx(expected(pole), abs=0.05)
     assert figures["pm_ca_deg"] == pytest.approx(expected(1e7), abs=0.05)
     assert figures["pm_cm_deg"] == pytest.approx(expected(1e7), abs=0.05)
     assert figures["pm_sh_deg"] == pytest.approx(expected(9e6), abs=0.05)
+    assert figures["pm_boost_deg"] == pytest.approx(expected(1e7), abs=0.05)
+    assert figures["pm_vcm_deg"] == pytest.approx(expected(1e7), abs=0.05)
     assert 40 < figures["pm_ca_deg"] < 60
 
 
-def test_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("worse", ["n", "p"])
+def test_worse_booster_is_taken(tmp_path, worse):
+    poles = {"n": [4e7] * 6, "p": [4e7] * 6}
+    poles[worse] = [4e7, 4e7, 4e7, 8e6, 4e7, 4e7]
+    write_bench(tmp_path, loops([3e7] * 6), loops([3e7] * 6), {"hold": two_pole(2e7), "track": two_pole(2e7)},
+                boost_n=loops(poles["n"]), boost_p=loops(poles["p"]))
+    figures = stability.margins(tmp_path)
+    assert figures[f"pm_boost_{worse}_es6_deg"] == pytest.approx(expected(8e6), abs=0.05)
+    assert figures["pm_boost_deg"] == pytest.approx(expected(8e6), abs=0.05)
+
+
+TABLES = ["dm_voltage", "dm_current", "cm_closed", "cm_killed", "sh_voltage", "sh_current",
+          "boost_n_closed", "boost_n_killed", "boost_p_closed", "boost_p_killed", "vcm_follow"]
+
+
+@pytest.mark.parametrize("table", TABLES)
+def test_missing_table_fails(tmp_path, table):
     write_bench(tmp_path, loops([3e7] * 6), loops([3e7] * 6), {"hold": two_pole(2e7), "track": two_pole(2e7)})
-    (tmp_path / "cm_killed.txt").unlink()
+    assert stability.main(["--folder", str(tmp_path)]) == 0
+    (tmp_path / f"{table}.txt").unlink()
     assert stability.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_dead_booster_and_buffer_fail_with_their_names(tmp_path):
+    dead = loops([3e7] * 6)
+    dead["az2"] = np.full(len(FREQUENCY), 1e-3 + 0j)
+    write_bench(tmp_path, loops([3e7] * 6), loops([3e7] * 6), {"hold": two_pole(2e7), "track": two_pole(2e7)},
+                boost_p=dead)
+    with pytest.raises(LoopError, match="booster p az2"):
+        stability.margins(tmp_path)
+    write_bench(tmp_path, loops([3e7] * 6), loops([3e7] * 6), {"hold": two_pole(2e7), "track": two_pole(2e7)},
+                vcm=dead)
+    with pytest.raises(LoopError, match="VCM buffer az2"):
+        stability.margins(tmp_path)
 
 
 def test_loop_that_never_crosses_fails_with_its_name(tmp_path):
