@@ -13,7 +13,7 @@ XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x \
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist build typ corners mc logic pytest test
+.PHONY: all netlist build typ corners mc crossings logic pytest test
 
 all: build
 
@@ -49,6 +49,23 @@ corners: build
 
 mc: build
 	signoff sim signoff/romer.toml offset --corner tt
+
+# Each block's shortest bench at the crossings, outside CI; logs in build/crossings
+CROSSINGS := ss_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSED   := startup ota ctcore_switch sh_check shbuf_loop
+
+crossings: build
+	@mkdir -p $(BUILD)/crossings
+	@status=0; \
+	for bench in $(CROSSED); do \
+	    for corner in $(CROSSINGS); do \
+	        echo "crossing $$bench $$corner"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            --out $(BUILD)/signoff/crossings.$$bench.$$corner \
+	            > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    done; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Logic
