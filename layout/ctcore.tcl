@@ -1,0 +1,798 @@
+# ------------------------------------------------------------------------------
+# ctcore.tcl  Magic layout of the charge-transfer core
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+# Sizes follow build/xschem/ctcore.spice. The nf=2 devices there are drawn as
+# two single-finger devices side by side, which the match merges back. Lengths
+# and widths are in um.
+set cf_size   3.6
+set cr_size   6.92
+set cls_size  22.21
+
+set ln        0.15
+set lp        0.35
+set rng_w     1
+set sw_w      7
+set azo_w     7
+set azi_w     4
+set azc_w     2
+set drv_wp    10
+set drv_wn    2
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+set out_dir      build/layout
+set track_pitch  0.68
+set track_half   0.17
+set pair_half    1.3
+set col_pitch    2.6
+set part_gap     3.3
+
+# Bank pitches keep a unit's capm 1.34 um from any other unit's metal3, and
+# leave room above each unit for the via4 of its top plate
+set cf_pitch_x   [expr {$cf_size + 3.0}]
+set cf_pitch_y   [expr {$cf_size + 2.0}]
+set cr_pitch_x   [expr {$cr_size + 3.0}]
+set cls_pitch_x  [expr {$cls_size + 3.0}]
+set cls_pitch_y  [expr {$cls_size + 1.6}]
+
+# Track order, counted up from the track next to the devices' far side
+set ngate_tracks {azi_buf azi_bar az_buf re_buf ree_buf ls_buf rng_buf rng_bar x_bar x_buf}
+set pgate_tracks {azi_bar azi_buf az_bar re_bar ree_bar ls_bar rng_bar rng_buf x_bar x_buf}
+
+# Channel tracks between the rows, counted up from the nfets. The sense nodes
+# sit farthest from the output tracks.
+array set chan_track {
+    VCM 0  VOUTP 1  VOUTN 2
+    cfp1 3 cfp2 3 cfp3 3 cfn1 3 cfn2 3 cfn3 3
+    OP 4   PM 4  ON 4
+    clsp 5 cr_drive 5 clsn 5
+    azi_midp 6 VDD 6 azi_midn 6
+    S2 7   S1 7
+}
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+snap internal
+file mkdir $out_dir/cells
+
+proc iu {v} {
+    return [expr {int(round($v * 200.0))}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [iu [expr {min($x0, $x1)}]] [iu [expr {min($y0, $y1)}]] \
+               [iu [expr {max($x0, $x1)}]] [iu [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metals go down before each cut, since a cut drawn first would be split
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square metal3 $x $y 0.17
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    square metal4 $x $y 0.165
+    square via3 $x $y 0.16
+}
+
+proc via4 {x y} {
+    square metal4 $x $y 0.8
+    square metal5 $x $y 0.8
+    square via4 $x $y 0.59
+}
+
+proc vwire {layer x y0 y1 half} {
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc hwire {layer y x0 x1 half} {
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc pin {name layer x y} {
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+
+# Each generated cell is written out and read back for its contact columns,
+# gate contacts, tap ring and plates, so that sizes can change freely. Loading
+# the cell to save it would keep it out of the top cell.
+proc read_cell {cell} {
+    global out_dir
+    cellname filepath $cell [file normalize $out_dir/cells]
+    writeall force $cell
+    set handle [open $out_dir/cells/$cell.mag]
+    set text [read $handle]
+    close $handle
+
+    set shapes [dict create]
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a / 200.0}] [expr {$b / 200.0}] \
+                                             [expr {$c / 200.0}] [expr {$d / 200.0}]]
+        }
+    }
+    return $shapes
+}
+
+proc bounds {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc shift {r x y} {
+    lassign $r a b c d
+    return [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
+}
+
+proc place {inst cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [iu $x] [iu $y]
+    identify $inst
+}
+
+# A single-finger transistor in its own guard ring. The gate contact faces
+# away from the channel between the rows, and the ring side facing the
+# channel carries metal1 for the rail.
+proc mos_cell {model w l} {
+    if {[string match *nfet* $model]} {
+        set options {topc 0 botc 1 viagt 100 viagb 0 viagl 0 viagr 0}
+    } else {
+        set options {topc 1 botc 0 viagt 0 viagb 100 viagl 0 viagr 0}
+    }
+    return [magic::gencell_makecell sky130::$model w $w l $l nf 1 {*}$options]
+}
+
+proc mos_shape {cell} {
+    set shapes [read_cell $cell]
+    set diffc [expr {[dict exists $shapes ndiffc] ? "ndiffc" : "pdiffc"}]
+    set tap   [expr {[dict exists $shapes psubdiff] ? "psubdiff" : "nsubdiff"}]
+    set stripes [lsort -real -index 0 [dict get $shapes $diffc]]
+    return [dict create \
+        stripes $stripes \
+        gate [bounds [dict get $shapes polycont]] \
+        ring [bounds [dict get $shapes $tap]] \
+        well [bounds [concat {*}[lmap k {nwell pwell} {expr {[dict exists $shapes $k] ? [dict get $shapes $k] : {}}}]]]]
+}
+
+proc cap_cell {size} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+}
+
+proc cap_shape {cell} {
+    set shapes [read_cell $cell]
+    return [dict create \
+        capm [bounds [dict get $shapes mimcap]] \
+        plate [bounds [dict get $shapes metal3]] \
+        top [bounds [dict get $shapes mimcapcontact]] \
+        strip [bounds [dict get $shapes via3]] \
+        m4 [bounds [dict get $shapes metal4]]]
+}
+
+# ------------------------------------------------------------------------------
+# Track bookkeeping
+# ------------------------------------------------------------------------------
+
+# Each track is painted at the end from its leftmost to its rightmost tap
+array set track_x {}
+array set track_y {}
+
+proc tap {region index net x} {
+    global track_x
+    lappend track_x($region,$index,$net) $x
+}
+
+proc track_at {region index} {
+    global track_y
+    return [expr {$track_y($region) + $index * $::track_pitch}]
+}
+
+proc paint_tracks {} {
+    global track_x
+    array set spans {}
+    foreach key [lsort [array names track_x]] {
+        lassign [split $key ,] region index net
+        set xs $track_x($key)
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        foreach {other ox0 ox1} [expr {[info exists spans($region,$index)] ? $spans($region,$index) : {}}] {
+            if {$x0 < $ox1 + 0.3 && $ox0 < $x1 + 0.3} {
+                error "tracks $net and $other overlap on $region $index"
+            }
+        }
+        lappend spans($region,$index) $net $x0 $x1
+        hwire metal3 [track_at $region $index] $x0 $x1 $::track_half
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Switch rows
+# ------------------------------------------------------------------------------
+
+# A column holds an optional pfet above the channel and an optional nfet below
+# it, each {model w l left_net right_net gate_net}. Stripe nets that match the
+# device's rail go to the rail, the others to their channel track.
+set columns {}
+
+proc column {name x pdev ndev} {
+    global columns
+    lappend columns [list $name $x $pdev $ndev]
+}
+
+proc hook_stripe {kind stripe net rail} {
+    global chan_track y_rail_n y_rail_p
+    lassign $stripe sx0 sy0 sx1 sy1
+    set x [expr {($sx0 + $sx1) / 2.0}]
+    if {$kind eq "n"} {
+        set y_via [expr {$sy1 - 0.13}]
+    } else {
+        set y_via [expr {$sy0 + 0.13}]
+    }
+    via1 $x $y_via
+    if {$net eq $rail} {
+        set y_end [expr {$kind eq "n" ? $y_rail_n : $y_rail_p}]
+        vwire metal2 $x $y_via $y_end 0.115
+        via1 $x $y_end
+        return
+    }
+    set y_end [track_at chan $chan_track($net)]
+    vwire metal2 $x $y_via $y_end 0.115
+    via2 $x $y_end
+    tap chan $chan_track($net) $net $x
+}
+
+proc hook_gate {kind gate net} {
+    global ngate_tracks pgate_tracks
+    lassign $gate gx0 gy0 gx1 gy1
+    set x [expr {($gx0 + $gx1) / 2.0}]
+    if {$kind eq "n"} {
+        set index [lsearch -exact $ngate_tracks $net]
+        set region ngate
+        set y_pad $gy1
+    } else {
+        set index [lsearch -exact $pgate_tracks $net]
+        set region pgate
+        set y_pad $gy0
+    }
+    if {$index < 0} {
+        error "no $region track for $net"
+    }
+    set y [track_at $region $index]
+    vwire metal1 $x $y_pad $y 0.1
+    via1 $x $y
+    via2 $x $y
+    tap $region $index $net $x
+}
+
+# Vertical metal2 between two tracks, through a gap between columns
+proc connector {x from_region from_net to_region to_net} {
+    global ngate_tracks pgate_tracks chan_track
+    set ends {}
+    foreach region [list $from_region $to_region] net [list $from_net $to_net] {
+        switch $region {
+            ngate { set index [lsearch -exact $ngate_tracks $net] }
+            pgate { set index [lsearch -exact $pgate_tracks $net] }
+            chan  { set index $chan_track($net) }
+        }
+        set y [track_at $region $index]
+        via2 $x $y
+        tap $region $index $net $x
+        lappend ends $y
+    }
+    vwire metal2 $x {*}$ends 0.115
+}
+
+# ------------------------------------------------------------------------------
+# Cells and their shapes
+# ------------------------------------------------------------------------------
+
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nsvt sky130_fd_pr__nfet_01v8
+
+foreach size [list $cf_size $cr_size $cls_size] name {cf cr cls} {
+    set cell($name) [cap_cell $size]
+    set cap($name) [cap_shape $cell($name)]
+}
+
+# Bottom-plate taps sit between the capm and the generator's via3 column
+lassign [dict get $cap(cf) capm] - - cf_capm_x1 -
+lassign [dict get $cap(cf) strip] cf_strip_x0 - - -
+set tap_active [expr {$cf_capm_x1 + 0.38}]
+set tap_dummy  [expr {$tap_active + 0.5}]
+if {$tap_dummy + 0.24 > $cf_strip_x0} {
+    error "no room for two bottom-plate taps beside the via3 column"
+}
+
+# ------------------------------------------------------------------------------
+# Columns of the switch rows
+# ------------------------------------------------------------------------------
+
+# Cf bank, left to right: P N N P P N N P, common-centroid for both sides.
+# The fixed units sit in the middle, with the two excitation drives below them.
+set bank {
+    {P cfp1  VOUTP} {N cfn1  VOUTN} {N VOUTN VOUTN} {P VOUTP VOUTP}
+    {P cfp2  VOUTP} {N cfn2  VOUTN} {N cfn3  VOUTN} {P cfp3  VOUTP}
+}
+
+proc ux {a} { return [expr {$a * $::cf_pitch_x}] }
+proc pc {c} { return [expr {[ux [expr {$c + 1}]] + $::tap_active}] }
+proc gap {c} { return [expr {[pc $c] + $::cf_pitch_x / 2.0}] }
+
+# Range switches below each switched unit, the drives below the fixed ones
+foreach unit $bank c {0 1 2 3 4 5 6 7} {
+    lassign $unit side net out
+    set x [pc $c]
+    if {$net eq "VOUTN"} {
+        column pm_a [expr {$x - $pair_half}] \
+            [list $plvt $drv_wp $lp VEXC PM x_bar] [list $nsvt $drv_wn $ln PM VSS x_bar]
+        column pm_b [expr {$x + $pair_half}] [list $plvt $drv_wp $lp PM VEXC x_bar] {}
+    } elseif {$net eq "VOUTP"} {
+        column cr_a [expr {$x - $pair_half}] \
+            [list $plvt $drv_wp $lp VEXC cr_drive x_buf] [list $nsvt $drv_wn $ln cr_drive VSS x_buf]
+        column cr_b [expr {$x + $pair_half}] [list $plvt $drv_wp $lp cr_drive VEXC x_buf] {}
+    } else {
+        column ${net}_vcm [expr {$x - $pair_half}] \
+            [list $plvt $rng_w $lp VCM $net rng_buf] [list $nlvt $rng_w $ln VCM $net rng_bar]
+        column ${net}_out [expr {$x + $pair_half}] \
+            [list $plvt $rng_w $lp $net $out rng_bar] [list $nlvt $rng_w $ln $net $out rng_buf]
+    }
+}
+
+# Output, level-shift and auto-zero switches of each side, mirrored about
+# the bank. Each side's list runs outward from the bank.
+set side_p {
+    az    {VCM VOUTP az}       {VCM VOUTP az}
+    ree   {clsp VCM ree}       {clsp VCM ree}
+    ls    {OP clsp ls}         {OP clsp ls}
+    re    {OP VOUTP re}        {OP VOUTP re}
+    azo2  {azi_midp OP azi}    {azi_midp OP azi}
+    azo1  {azi_midp OP azi}    {azi_midp OP azi}
+    azc   {VCM azi_midp azc}   {VCM azi_midp azc}
+    azi   {}                   {S2 azi_midp azi}
+}
+
+proc side_devices {name pnets nnets} {
+    global plvt nlvt lp ln sw_w azo_w azc_w azi_w
+    set gates {az {az_bar az_buf} ree {ree_bar ree_buf} ls {ls_bar ls_buf} re {re_bar re_buf}
+               azi {azi_bar azi_buf} azc {azi_buf azi_bar}}
+    set pdev {}
+    set ndev {}
+    if {$pnets ne ""} {
+        lassign $pnets left right kind
+        set w [expr {$kind eq "azc" ? $azc_w : $kind eq "azi" ? $azo_w : $sw_w}]
+        set pdev [list $plvt $w $lp $left $right [lindex [dict get $gates $kind] 0]]
+    }
+    lassign $nnets left right kind
+    if {$name eq "azi"} {
+        set w $azi_w
+    } else {
+        set w [expr {$kind eq "azc" ? $azc_w : $kind eq "azi" ? $azo_w : $sw_w}]
+    }
+    set ndev [list $nlvt $w $ln $left $right [lindex [dict get $gates $kind] 1]]
+    return [list $pdev $ndev]
+}
+
+set index 0
+foreach {name pnets nnets} $side_p {
+    set offset [expr {$pair_half + $part_gap + $index * $col_pitch}]
+    lassign [side_devices $name $pnets $nnets] pdev ndev
+    column ${name}_p [expr {[pc 0] - $offset}] $pdev $ndev
+
+    # The N side mirrors the nets left to right
+    set swap {}
+    foreach nets [list $pnets $nnets] {
+        if {$nets eq ""} {
+            lappend swap {}
+            continue
+        }
+        lassign $nets left right kind
+        set map {VOUTP VOUTN clsp clsn OP ON azi_midp azi_midn S2 S1}
+        lappend swap [list [string map $map $right] [string map $map $left] $kind]
+    }
+    lassign [side_devices $name {*}$swap] pdev ndev
+    column ${name}_n [expr {[pc 7] + $offset}] $pdev $ndev
+    incr index
+}
+set x_left  [expr {[pc 0] - $pair_half - $part_gap - ($index - 1) * $col_pitch}]
+set x_right [expr {[pc 7] + $pair_half + $part_gap + ($index - 1) * $col_pitch}]
+
+# ------------------------------------------------------------------------------
+# Heights
+# ------------------------------------------------------------------------------
+
+# Generate every transistor first, since the rows take the tallest ring
+foreach col $columns {
+    lassign $col name x pdev ndev
+    foreach dev [list $pdev $ndev] {
+        if {$dev eq ""} continue
+        lassign $dev model w l
+        set key $model,$w,$l
+        if {![info exists mos($key)]} {
+            set mos($key) [mos_cell $model $w $l]
+            set shape($key) [mos_shape $mos($key)]
+        }
+    }
+}
+
+set tall_n 0
+set tall_p 0
+foreach key [array names shape] {
+    lassign [dict get $shape($key) ring] - y0 - y1
+    if {[string match *nfet* $key]} {
+        set tall_n [expr {max($tall_n, $y1 - $y0)}]
+    } else {
+        set tall_p [expr {max($tall_p, $y1 - $y0)}]
+    }
+}
+
+set n_ngate [llength $ngate_tracks]
+set n_pgate [llength $pgate_tracks]
+set track_y(ngate) 0.0
+set y_nt      [expr {($n_ngate - 1) * $track_pitch + $track_half + 0.6 + $tall_n}]
+set y_rail_n  [expr {$y_nt + 0.08}]
+set track_y(chan) [expr {$y_nt + 0.8}]
+set y_t7      [track_at chan 7]
+set y_pb      [expr {$y_t7 + 0.7}]
+set y_rail_p  [expr {$y_pb - 0.08}]
+set track_y(pgate) [expr {$y_pb + $tall_p + 0.6 + $track_half}]
+set y_pg_top  [expr {[track_at pgate [expr {$n_pgate - 1}]] + $track_half}]
+set y_jog     [expr {$y_pg_top + 0.7}]
+
+lassign [dict get $cap(cf) plate] - cf_plate_y0 - cf_plate_y1
+lassign [dict get $cap(cf) m4] - - - cf_m4_y1
+proc uy {r} { return [expr {$::y_arr0 + $r * $::cf_pitch_y}] }
+set y_arr0 [expr {$y_jog + 0.6 - $cf_plate_y0}]
+
+# ------------------------------------------------------------------------------
+# Switch rows
+# ------------------------------------------------------------------------------
+
+load ctcore
+box values 0 0 0 0
+
+set wells {}
+foreach col $columns {
+    lassign $col name x pdev ndev
+    foreach dev [list $pdev $ndev] kind {p n} {
+        if {$dev eq ""} continue
+        lassign $dev model w l left right gate
+        set key $model,$w,$l
+        set info $shape($key)
+        lassign [dict get $info ring] - ry0 - ry1
+        if {$kind eq "n"} {
+            set y [expr {$y_nt - $ry1}]
+            set rail VSS
+        } else {
+            set y [expr {$y_pb - $ry0}]
+            set rail [expr {$left eq "VEXC" || $right eq "VEXC" ? "VEXC" : "VDD"}]
+            lappend wells [list $rail [shift [dict get $info well] $x $y]]
+        }
+        place ${name}_$kind $mos($key) $x $y
+
+        lassign [dict get $info stripes] s_left s_right
+        hook_stripe $kind [shift $s_left $x $y] $left $rail
+        hook_stripe $kind [shift $s_right $x $y] $right $rail
+        hook_gate $kind [shift [dict get $info gate] $x $y] $gate
+    }
+}
+
+# One n-well for each supply's run of pfets
+set wells [lsort -real -index {1 0} $wells]
+foreach rail {VDD VEXC} {
+    set runs {}
+    foreach well $wells {
+        lassign $well net box
+        if {$net ne $rail} continue
+        lassign $box x0 y0 x1 y1
+        if {[llength $runs] && $x0 - [lindex $runs end 2] < 2.0} {
+            lassign [lindex $runs end] a b c d
+            lset runs end [list [expr {min($a, $x0)}] [expr {min($b, $y0)}] \
+                                [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
+        } else {
+            lappend runs $box
+        }
+    }
+    foreach run $runs {
+        rect nwell {*}$run
+        lassign $run x0 - x1 -
+        lappend rail_runs($rail) [list $x0 $x1]
+    }
+}
+
+# Rails on the guard-ring sides that face the channel
+set x_row0 [expr {$x_left - 1.2}]
+set x_row1 [expr {$x_right + 1.2}]
+hwire metal1 [expr {$y_nt + 0.08}] $x_row0 $x_row1 0.25
+foreach rail {VDD VEXC} {
+    foreach run $rail_runs($rail) {
+        lassign $run x0 x1
+        hwire metal1 [expr {$y_pb - 0.08}] [expr {$x0 - 0.5}] [expr {$x1 + 0.5}] 0.25
+    }
+}
+
+# The VEXC well splits the VDD rail, so a channel track joins the halves
+foreach x [list [expr {[gap 1] - 0.6}] [expr {[gap 3] + 0.6}]] {
+    via1 $x $y_rail_p
+    vwire metal2 $x $y_rail_p [track_at chan $chan_track(VDD)] 0.115
+    via2 $x [track_at chan $chan_track(VDD)]
+    tap chan $chan_track(VDD) VDD $x
+}
+
+# Gate lines used on both rows
+connector [gap 0] ngate rng_buf pgate rng_buf
+connector [gap 6] ngate rng_bar pgate rng_bar
+connector [expr {[gap 1] + 0.5}] ngate x_bar pgate x_bar
+connector [expr {[gap 3] - 0.5}] ngate x_buf pgate x_buf
+connector [expr {$x_left - 2.0}] ngate azi_buf pgate azi_buf
+connector [expr {$x_left - 2.8}] ngate azi_bar pgate azi_bar
+
+# ------------------------------------------------------------------------------
+# Cf bank
+# ------------------------------------------------------------------------------
+
+lassign [dict get $cap(cf) top] cf_top_x0 - cf_top_x1 -
+lassign [dict get $cap(cf) strip] cf_strip_x0 - cf_strip_x1 -
+set cf_top_x [expr {($cf_top_x0 + $cf_top_x1) / 2.0}]
+
+# Units of the middle row are the bank. The ring around it is dummies with
+# both plates on VSS, which the match drops as shorted.
+for {set r 0} {$r < 3} {incr r} {
+    for {set a 0} {$a < 10} {incr a} {
+        place cf_${a}_$r $cell(cf) [ux $a] [uy $r]
+        if {$r == 1 && $a > 0 && $a < 9} continue
+        rect metal4 [expr {[ux $a] + $cf_top_x}] [expr {[uy $r] - 0.5}] \
+                    [expr {[ux $a] + $cf_strip_x1 + 0.08}] [expr {[uy $r] + 0.5}]
+    }
+}
+foreach r {0 2} {
+    hwire metal4 [uy $r] [expr {[ux 0] + $cf_top_x}] [expr {[ux 9] + $cf_strip_x1 + 0.08}] 0.5
+}
+foreach a {0 9} {
+    vwire metal4 [expr {[ux $a] + $cf_top_x}] [uy 0] [uy 2] 0.5
+}
+
+# Bottom plates straight down into the channel, between each pair of switches
+foreach unit $bank c {0 1 2 3 4 5 6 7} {
+    lassign $unit side net
+    set x [pc $c]
+    set y [track_at chan $chan_track($net)]
+    via2 $x [uy 1]
+    vwire metal2 $x [uy 1] $y 0.115
+    via2 $x $y
+    tap chan $chan_track($net) $net $x
+}
+
+# The dummy ring reaches the VSS rail from the unit below the fifth column
+set x_dummy [expr {[ux 5] + $tap_dummy}]
+via2 $x_dummy [uy 0]
+vwire metal2 $x_dummy [uy 0] $y_jog 0.115
+hwire metal2 $y_jog [expr {$x_dummy - 0.115}] [expr {[gap 4] + 0.115}] 0.115
+vwire metal2 [gap 4] $y_jog $y_rail_n 0.115
+via1 [gap 4] $y_rail_n
+
+# ------------------------------------------------------------------------------
+# Sense-node bars
+# ------------------------------------------------------------------------------
+
+# Top plates rise on metal5. The S1 units stop on a metal4 bar, which the S2
+# strips cross on their way to the metal5 bar above it.
+set yb1 [expr {[uy 2] + $cf_m4_y1 + 1.4}]
+set yb2 [expr {$yb1 + 3.2}]
+set x_s2 [expr {$x_left - 5.0}]
+set x_s1 [expr {$x_right + 5.0}]
+
+# A via4 may not sit on the capm contact of the unit's cell, so each top
+# plate steps up past its capm on metal4 first.
+lassign [dict get $cap(cf) capm] - - - cf_capm_y1
+lassign [dict get $cap(cf) top] - - - cf_top_y1
+set dy_via4 [expr {$cf_capm_y1 + 0.65}]
+set s1_x {}
+set s2_x {}
+foreach unit $bank c {0 1 2 3 4 5 6 7} {
+    set x [expr {[ux [expr {$c + 1}]] + $cf_top_x}]
+    set y [expr {[uy 1] + $dy_via4}]
+    vwire metal4 $x [expr {[uy 1] + $cf_top_y1 - 0.1}] $y 0.8
+    via4 $x $y
+    if {[lindex $unit 0] eq "P"} {
+        vwire metal5 $x $y $yb2 0.8
+        lappend s2_x $x
+    } else {
+        vwire metal5 $x $y $yb1 0.8
+        via4 $x $yb1
+        lappend s1_x $x
+    }
+}
+hwire metal4 $yb1 [expr {[tcl::mathfunc::min {*}$s1_x] - 0.8}] [expr {$x_s1 + 0.8}] 0.8
+hwire metal5 $yb2 [expr {$x_s2 - 0.8}] [expr {[tcl::mathfunc::max {*}$s2_x] + 0.8}] 0.8
+
+# Down to the channel beyond the switch rows
+via4 $x_s1 $yb1
+foreach x [list $x_s1 $x_s2] net {S1 S2} y_top [list $yb1 $yb2] {
+    vwire metal5 $x $y_t7 $y_top 0.8
+    via4 $x $y_t7
+    via3 $x $y_t7
+    tap chan $chan_track($net) $net $x
+}
+
+# ------------------------------------------------------------------------------
+# C_R pair
+# ------------------------------------------------------------------------------
+
+lassign [dict get $cap(cr) capm] - - cr_capm_x1 -
+lassign [dict get $cap(cr) plate] - cr_plate_y0 - -
+lassign [dict get $cap(cr) top] cr_top_x0 - cr_top_x1 -
+lassign [dict get $cap(cr) strip] - - cr_strip_x1 -
+set cr_top_x [expr {($cr_top_x0 + $cr_top_x1) / 2.0}]
+set cr_tap   [expr {$cr_capm_x1 + 0.38}]
+set y_cr     [expr {$yb2 + 1.8 - $cr_plate_y0}]
+set x_mid    [expr {([ux 0] + [ux 9]) / 2.0}]
+proc cr_x {i} { return [expr {$::x_mid + ($i - 1.5) * $::cr_pitch_x}] }
+
+# Dummy, S1 unit, S2 unit, dummy
+for {set i 0} {$i < 4} {incr i} {
+    place cr_$i $cell(cr) [cr_x $i] $y_cr
+    via2 [expr {[cr_x $i] + $cr_tap}] $y_cr
+}
+
+# Dummies tie to the bank's top dummy row
+foreach i {0 3} a {2 7} {
+    set x [expr {[cr_x $i] + $cr_tap}]
+    set x_to [expr {[ux $a] + $tap_dummy}]
+    set y_turn [expr {[uy 2] + $cf_plate_y1 + 0.6}]
+    rect metal4 [expr {[cr_x $i] + $cr_top_x}] [expr {$y_cr - 0.5}] \
+                [expr {[cr_x $i] + $cr_strip_x1 + 0.08}] [expr {$y_cr + 0.5}]
+    vwire metal2 $x $y_turn $y_cr 0.115
+    hwire metal2 $y_turn [expr {min($x, $x_to) - 0.115}] [expr {max($x, $x_to) + 0.115}] 0.115
+    vwire metal2 $x_to [uy 2] $y_turn 0.115
+    via2 $x_to [uy 2]
+}
+
+# Bottom plates join and drop to the drive
+set x_cr1 [expr {[cr_x 1] + $cr_tap}]
+set x_cr2 [expr {[cr_x 2] + $cr_tap}]
+hwire metal2 $y_cr [expr {min([gap 2], $x_cr1) - 0.115}] [expr {$x_cr2 + 0.115}] 0.115
+vwire metal2 [gap 2] [track_at chan $chan_track(cr_drive)] $y_cr 0.115
+via2 [gap 2] [track_at chan $chan_track(cr_drive)]
+tap chan $chan_track(cr_drive) cr_drive [gap 2]
+
+# Top plates: S1 on metal4 under the S2 bar, S2 on metal5
+lassign [dict get $cap(cr) capm] - cr_capm_y0 - -
+lassign [dict get $cap(cr) top] - cr_top_y0 - -
+set x [expr {[cr_x 2] + $cr_top_x}]
+set y [expr {$y_cr + $cr_capm_y0 - 0.65}]
+vwire metal4 [expr {[cr_x 1] + $cr_top_x}] $yb1 $y_cr 1.0
+vwire metal4 $x $y [expr {$y_cr + $cr_top_y0 + 0.1}] 0.8
+via4 $x $y
+vwire metal5 $x $yb2 $y 0.8
+
+# ------------------------------------------------------------------------------
+# C_CLS arrays
+# ------------------------------------------------------------------------------
+
+lassign [dict get $cap(cls) plate] cls_plate_x0 cls_plate_y0 cls_plate_x1 cls_plate_y1
+lassign [dict get $cap(cls) top] cls_top_x0 cls_top_y0 cls_top_x1 -
+lassign [dict get $cap(cls) strip] cls_strip_x0 - cls_strip_x1 cls_strip_y1
+set cls_top_x [expr {($cls_top_x0 + $cls_top_x1) / 2.0}]
+set y_mid [expr {($y_nt + $y_pb) / 2.0}]
+set cls_y0 [expr {$y_mid - $cls_pitch_y / 2.0}]
+set cls_y1 [expr {$y_mid + $cls_pitch_y / 2.0}]
+set y_top [expr {$cls_y1 + $cls_plate_y1 + 1.5}]
+set y_bot [expr {$cls_y0 + $cls_plate_y0 - 1.5}]
+
+# Each side: the output joins the top plates above the array, and the
+# bottom plates join below it. side, output, bottom net, output and bottom
+# drop x, first unit x.
+set x_cls_c(P) [expr {$x_s2 - 3.0}]
+set x_cls_v(P) [expr {$x_cls_c(P) - 1.5}]
+set x_cls_c(N) [expr {$x_s1 + 3.0}]
+set x_cls_v(N) [expr {$x_cls_c(N) + 1.5}]
+set x_cls0(P) [expr {$x_cls_v(P) - 1.5 - $cls_plate_x1 - $cls_pitch_x}]
+set x_cls0(N) [expr {$x_cls_v(N) + 2.5 - $cls_plate_x0}]
+
+foreach side {P N} out {VOUTP VOUTN} bottom {clsp clsn} {
+    set tops {}
+    set strips {}
+    for {set i 0} {$i < 2} {incr i} {
+        set x [expr {$x_cls0($side) + $i * $cls_pitch_x}]
+        place cls_${side}_${i}_0 $cell(cls) $x $cls_y0
+        place cls_${side}_${i}_1 $cell(cls) $x $cls_y1
+        rect metal4 [expr {$x + $cls_top_x - 2.0}] [expr {$cls_y0 + $cls_top_y0}] \
+                    [expr {$x + $cls_top_x + 2.0}] [expr {$y_top + 1.0}]
+        rect metal4 [expr {$x + $cls_strip_x0 - 0.08}] [expr {$y_bot - 0.5}] \
+                    [expr {$x + $cls_strip_x1 + 0.08}] [expr {$cls_y1 + $cls_strip_y1 + 0.08}]
+        lappend tops [expr {$x + $cls_top_x}]
+        lappend strips [expr {$x + ($cls_strip_x0 + $cls_strip_x1) / 2.0}]
+    }
+    set xv $x_cls_v($side)
+    set xc $x_cls_c($side)
+    set tops [concat $tops $xv]
+    set strips [concat $strips $xc]
+    hwire metal4 $y_top [expr {[tcl::mathfunc::min {*}$tops] - 2.0}] [expr {[tcl::mathfunc::max {*}$tops] + 2.0}] 1.0
+    hwire metal4 $y_bot [expr {[tcl::mathfunc::min {*}$strips] - 0.5}] [expr {[tcl::mathfunc::max {*}$strips] + 0.5}] 0.5
+
+    set y_out [track_at chan $chan_track($out)]
+    set y_bottom [track_at chan $chan_track($bottom)]
+    vwire metal4 $xv $y_out $y_top 0.5
+    via3 $xv $y_out
+    tap chan $chan_track($out) $out $xv
+    vwire metal4 $xc $y_bot $y_bottom 0.5
+    via3 $xc $y_bottom
+    tap chan $chan_track($bottom) $bottom $xc
+}
+
+# ------------------------------------------------------------------------------
+# Tracks and labels
+# ------------------------------------------------------------------------------
+
+paint_tracks
+
+proc track_pin {region net} {
+    global track_x ngate_tracks pgate_tracks chan_track
+    switch $region {
+        ngate { set index [lsearch -exact $ngate_tracks $net] }
+        pgate { set index [lsearch -exact $pgate_tracks $net] }
+        chan  { set index $chan_track($net) }
+    }
+    set xs $track_x($region,$index,$net)
+    pin $net metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [track_at $region $index]
+}
+
+pin VSS  metal1 $x_row0 $y_rail_n
+pin VDD  metal1 [expr {[pc 0] - $pair_half}] $y_rail_p
+pin VEXC metal1 [pc 2] $y_rail_p
+pin S1   metal4 [expr {[tcl::mathfunc::min {*}$s1_x] - 0.7}] $yb1
+pin S2   metal5 $x_s2 $yb2
+foreach net {azi_buf az_buf re_buf ree_buf ls_buf rng_buf rng_bar x_bar x_buf azi_bar} {
+    track_pin ngate $net
+}
+foreach net {az_bar re_bar ree_bar ls_bar} {
+    track_pin pgate $net
+}
+foreach net {VCM PM OP ON VOUTP VOUTN cfp1 cfp2 cfp3 cfn1 cfn2 cfn3 cr_drive clsp clsn azi_midp azi_midn} {
+    track_pin chan $net
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "ctcore bbox [box values]"
+gds write $out_dir/ctcore.gds
+quit -noprompt
