@@ -37,7 +37,7 @@ set part_gap     3.3
 # Bank pitches keep a unit's capm 1.34 um from any other unit's metal3, and
 # leave room above each unit for the via4 of its top plate
 set cf_pitch_x   [expr {$cf_size + 3.0}]
-set cf_pitch_y   [expr {$cf_size + 2.0}]
+set cf_pitch_y   [expr {$cf_size + 2.4}]
 set cr_pitch_x   [expr {$cr_size + 3.0}]
 set cls_pitch_x  [expr {$cls_size + 3.0}]
 set cls_pitch_y  [expr {$cls_size + 1.6}]
@@ -47,12 +47,14 @@ set ngate_tracks {azi_buf azi_bar az_buf re_buf ree_buf ls_buf rng_buf rng_bar x
 set pgate_tracks {azi_bar azi_buf az_bar re_bar ree_bar ls_bar rng_bar rng_buf x_bar x_buf}
 
 # Channel tracks between the rows, counted up from the nfets. The sense nodes
-# sit farthest from the output tracks.
+# sit at the top, with only quiet nets near them; the nets that swing with
+# the output sit at the bottom.
 array set chan_track {
-    VCM 0  VOUTP 1  VOUTN 2
-    cfp1 3 cfp2 3 cfp3 3 cfn1 3 cfn2 3 cfn3 3
-    OP 4   PM 4  ON 4
-    clsp 5 cr_drive 5 clsn 5
+    clsp 0 cr_drive 0 clsn 0
+    OP 1   PM 1  ON 1
+    VOUTP 2  VOUTN 3
+    cfp1 4 cfp2 4 cfp3 4 cfn1 4 cfn2 4 cfn3 4
+    VCM 5
     azi_midp 6 VDD 6 azi_midn 6
     S2 7   S1 7
 }
@@ -190,8 +192,16 @@ proc mos_shape {cell} {
         well [bounds [concat {*}[lmap k {nwell pwell} {expr {[dict exists $shapes $k] ? [dict get $shapes $k] : {}}}]]]]
 }
 
-proc cap_cell {size} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+# Magic counts the metal4 over a capm contact as wiring to the bottom plate,
+# though the capm shields it: 1.44 fF on a lone 3.6 um unit. The sense-node
+# units therefore take one minimum contact in their middle, which with its
+# tap leaves about 0.5 fF.
+proc cap_cell {size {small 0}} {
+    set options {}
+    if {$small} {
+        set options [list cap_surround [expr {($size - 0.32) / 2.0}]]
+    }
+    return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size {*}$options]
 }
 
 proc cap_shape {cell} {
@@ -325,8 +335,8 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set nsvt sky130_fd_pr__nfet_01v8
 
-foreach size [list $cf_size $cr_size $cls_size] name {cf cr cls} {
-    set cell($name) [cap_cell $size]
+foreach size [list $cf_size $cr_size $cls_size] name {cf cr cls} small {1 1 0} {
+    set cell($name) [cap_cell $size $small]
     set cap($name) [cap_shape $cell($name)]
 }
 
@@ -554,13 +564,13 @@ foreach x [list [expr {[gap 1] - 0.6}] [expr {[gap 3] + 0.6}]] {
     tap chan $chan_track(VDD) VDD $x
 }
 
-# Gate lines used on both rows
+# Gate lines used on both rows, away from the sense-node tracks
 connector [gap 0] ngate rng_buf pgate rng_buf
 connector [gap 6] ngate rng_bar pgate rng_bar
 connector [expr {[gap 1] + 0.5}] ngate x_bar pgate x_bar
 connector [expr {[gap 3] - 0.5}] ngate x_buf pgate x_buf
-connector [expr {$x_left - 2.0}] ngate azi_buf pgate azi_buf
-connector [expr {$x_left - 2.8}] ngate azi_bar pgate azi_bar
+connector [expr {[gap 5] - 0.5}] ngate azi_buf pgate azi_buf
+connector [expr {[gap 5] + 0.5}] ngate azi_bar pgate azi_bar
 
 # ------------------------------------------------------------------------------
 # Cf bank
@@ -618,16 +628,15 @@ set x_s2 [expr {$x_left - 5.0}]
 set x_s1 [expr {$x_right + 5.0}]
 
 # A via4 may not sit on the capm contact of the unit's cell, so each top
-# plate steps up past its capm on metal4 first.
-lassign [dict get $cap(cf) capm] - - - cf_capm_y1
+# plate leaves on a narrow metal4 stub and rises past its own plate first.
 lassign [dict get $cap(cf) top] - - - cf_top_y1
-set dy_via4 [expr {$cf_capm_y1 + 0.65}]
+set dy_via4 [expr {$cf_plate_y1 + 1.05}]
 set s1_x {}
 set s2_x {}
 foreach unit $bank c {0 1 2 3 4 5 6 7} {
     set x [expr {[ux [expr {$c + 1}]] + $cf_top_x}]
     set y [expr {[uy 1] + $dy_via4}]
-    vwire metal4 $x [expr {[uy 1] + $cf_top_y1 - 0.1}] $y 0.8
+    vwire metal4 $x [expr {[uy 1] + $cf_top_y1 - 0.1}] $y 0.165
     via4 $x $y
     if {[lindex $unit 0] eq "P"} {
         vwire metal5 $x $y $yb2 0.8
@@ -660,7 +669,7 @@ lassign [dict get $cap(cr) top] cr_top_x0 - cr_top_x1 -
 lassign [dict get $cap(cr) strip] - - cr_strip_x1 -
 set cr_top_x [expr {($cr_top_x0 + $cr_top_x1) / 2.0}]
 set cr_tap   [expr {$cr_capm_x1 + 0.38}]
-set y_cr     [expr {$yb2 + 1.8 - $cr_plate_y0}]
+set y_cr     [expr {$yb2 + 8.0 - $cr_plate_y0}]
 set x_mid    [expr {([ux 0] + [ux 9]) / 2.0}]
 proc cr_x {i} { return [expr {$::x_mid + ($i - 1.5) * $::cr_pitch_x}] }
 
@@ -683,23 +692,27 @@ foreach i {0 3} a {2 7} {
     via2 $x_to [uy 2]
 }
 
-# Bottom plates join and drop to the drive
+# Bottom plates join and drop to the drive under the fixed P unit, clear of
+# the sense-node strips, then step over to the gap between the drives
 set x_cr1 [expr {[cr_x 1] + $cr_tap}]
 set x_cr2 [expr {[cr_x 2] + $cr_tap}]
-hwire metal2 $y_cr [expr {min([gap 2], $x_cr1) - 0.115}] [expr {$x_cr2 + 0.115}] 0.115
-vwire metal2 [gap 2] [track_at chan $chan_track(cr_drive)] $y_cr 0.115
+set x_drop [expr {[ux 3] + 3.3}]
+hwire metal2 $y_cr [expr {min($x_drop, $x_cr1) - 0.115}] [expr {max($x_drop, $x_cr2) + 0.115}] 0.115
+vwire metal2 $x_drop $y_jog $y_cr 0.115
+hwire metal2 $y_jog [expr {min([gap 2], $x_drop) - 0.115}] [expr {max([gap 2], $x_drop) + 0.115}] 0.115
+vwire metal2 [gap 2] [track_at chan $chan_track(cr_drive)] $y_jog 0.115
 via2 [gap 2] [track_at chan $chan_track(cr_drive)]
 tap chan $chan_track(cr_drive) cr_drive [gap 2]
 
 # Top plates: S1 on metal4 under the S2 bar, S2 on metal5
-lassign [dict get $cap(cr) capm] - cr_capm_y0 - -
+# Both leave downward on the same narrow metal4 stub, so that each sees the
+# same part of its own bottom plate. S1 passes under the S2 bar.
 lassign [dict get $cap(cr) top] - cr_top_y0 - -
-set x [expr {[cr_x 2] + $cr_top_x}]
-set y [expr {$y_cr + $cr_capm_y0 - 0.65}]
-vwire metal4 [expr {[cr_x 1] + $cr_top_x}] $yb1 $y_cr 1.0
-vwire metal4 $x $y [expr {$y_cr + $cr_top_y0 + 0.1}] 0.8
-via4 $x $y
-vwire metal5 $x $yb2 $y 0.8
+set y_stub [expr {$y_cr + $cr_top_y0 + 0.1}]
+vwire metal4 [expr {[cr_x 1] + $cr_top_x}] [expr {$yb1 - 0.8}] $y_stub 0.165
+hwire metal4 [expr {$yb1 - 0.4}] [expr {[cr_x 1] + $cr_top_x - 0.4}] [expr {[cr_x 1] + $cr_top_x + 0.4}] 0.4
+vwire metal4 [expr {[cr_x 2] + $cr_top_x}] $yb2 $y_stub 0.165
+via4 [expr {[cr_x 2] + $cr_top_x}] $yb2
 
 # ------------------------------------------------------------------------------
 # C_CLS arrays
@@ -718,9 +731,9 @@ set y_bot [expr {$cls_y0 + $cls_plate_y0 - 1.5}]
 # Each side: the output joins the top plates above the array, and the
 # bottom plates join below it. side, output, bottom net, output and bottom
 # drop x, first unit x.
-set x_cls_c(P) [expr {$x_s2 - 3.0}]
+set x_cls_c(P) [expr {$x_s2 - 8.0}]
 set x_cls_v(P) [expr {$x_cls_c(P) - 1.5}]
-set x_cls_c(N) [expr {$x_s1 + 3.0}]
+set x_cls_c(N) [expr {$x_s1 + 8.0}]
 set x_cls_v(N) [expr {$x_cls_c(N) + 1.5}]
 set x_cls0(P) [expr {$x_cls_v(P) - 1.5 - $cls_plate_x1 - $cls_pitch_x}]
 set x_cls0(N) [expr {$x_cls_v(N) + 2.5 - $cls_plate_x0}]
