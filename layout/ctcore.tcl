@@ -47,16 +47,16 @@ set ngate_tracks {azi_buf azi_bar az_buf re_buf ree_buf ls_buf rng_buf rng_bar x
 set pgate_tracks {azi_bar azi_buf az_bar re_bar ree_bar ls_bar rng_bar rng_buf x_bar x_buf}
 
 # Channel tracks between the rows, counted up from the nfets. The sense nodes
-# sit at the top, with only quiet nets near them; the nets that swing with
-# the output sit at the bottom.
+# take the lowest track, so that the inner auto-zero leg reaches them without
+# crossing another net, and only quiet nets lie near them.
 array set chan_track {
-    clsp 0 cr_drive 0 clsn 0
-    OP 1   PM 1  ON 1
-    VOUTP 2  VOUTN 3
-    cfp1 4 cfp2 4 cfp3 4 cfn1 4 cfn2 4 cfn3 4
-    VCM 5
-    azi_midp 6 VDD 6 azi_midn 6
-    S2 7   S1 7
+    S2 0   VDD 0  S1 0
+    azi_midp 1 azi_midn 1
+    VCM 2
+    cfp1 3 cfp2 3 cfp3 3 cfn1 3 cfn2 3 cfn3 3
+    VOUTN 4  VOUTP 5
+    OP 6   PM 6  ON 6
+    clsp 7 cr_drive 7 clsn 7
 }
 
 # ------------------------------------------------------------------------------
@@ -262,6 +262,15 @@ set columns {}
 proc column {name x pdev ndev} {
     global columns
     lappend columns [list $name $x $pdev $ndev]
+}
+
+proc column_x {name} {
+    foreach col $::columns {
+        if {[lindex $col 0] eq $name} {
+            return [lindex $col 1]
+        }
+    }
+    error "no column $name"
 }
 
 proc hook_stripe {kind stripe net rail} {
@@ -650,12 +659,13 @@ foreach unit $bank c {0 1 2 3 4 5 6 7} {
 hwire metal4 $yb1 [expr {[tcl::mathfunc::min {*}$s1_x] - 0.8}] [expr {$x_s1 + 0.8}] 0.8
 hwire metal5 $yb2 [expr {$x_s2 - 0.8}] [expr {[tcl::mathfunc::max {*}$s2_x] + 0.8}] 0.8
 
-# Down to the channel beyond the switch rows
+# Down to the channel beyond the switch rows, where no other track reaches
 via4 $x_s1 $yb1
 foreach x [list $x_s1 $x_s2] net {S1 S2} y_top [list $yb1 $yb2] {
-    vwire metal5 $x $y_t7 $y_top 0.8
-    via4 $x $y_t7
-    via3 $x $y_t7
+    set y [track_at chan $chan_track($net)]
+    vwire metal5 $x $y $y_top 0.8
+    via4 $x $y
+    via3 $x $y
     tap chan $chan_track($net) $net $x
 }
 
@@ -727,16 +737,18 @@ set cls_y0 [expr {$y_mid - $cls_pitch_y / 2.0}]
 set cls_y1 [expr {$y_mid + $cls_pitch_y / 2.0}]
 set y_top [expr {$cls_y1 + $cls_plate_y1 + 1.5}]
 set y_bot [expr {$cls_y0 + $cls_plate_y0 - 1.5}]
+set y_exit_out    [expr {$track_y(ngate) - 1.0}]
+set y_exit_bottom [expr {$track_y(ngate) - 2.0}]
 
 # Each side: the output joins the top plates above the array, and the
 # bottom plates join below it. side, output, bottom net, output and bottom
 # drop x, first unit x.
-set x_cls_c(P) [expr {$x_s2 - 8.0}]
-set x_cls_v(P) [expr {$x_cls_c(P) - 1.5}]
-set x_cls_c(N) [expr {$x_s1 + 8.0}]
-set x_cls_v(N) [expr {$x_cls_c(N) + 1.5}]
-set x_cls0(P) [expr {$x_cls_v(P) - 1.5 - $cls_plate_x1 - $cls_pitch_x}]
-set x_cls0(N) [expr {$x_cls_v(N) + 2.5 - $cls_plate_x0}]
+set x_cls_v(P) [expr {$x_s2 - 8.0}]
+set x_cls_c(P) [expr {$x_cls_v(P) - 1.5}]
+set x_cls_v(N) [expr {$x_s1 + 8.0}]
+set x_cls_c(N) [expr {$x_cls_v(N) + 1.5}]
+set x_cls0(P) [expr {$x_cls_c(P) - 1.5 - $cls_plate_x1 - $cls_pitch_x}]
+set x_cls0(N) [expr {$x_cls_c(N) + 2.5 - $cls_plate_x0}]
 
 foreach side {P N} out {VOUTP VOUTN} bottom {clsp clsn} {
     set tops {}
@@ -759,14 +771,24 @@ foreach side {P N} out {VOUTP VOUTN} bottom {clsp clsn} {
     hwire metal4 $y_top [expr {[tcl::mathfunc::min {*}$tops] - 2.0}] [expr {[tcl::mathfunc::max {*}$tops] + 2.0}] 1.0
     hwire metal4 $y_bot [expr {[tcl::mathfunc::min {*}$strips] - 0.5}] [expr {[tcl::mathfunc::max {*}$strips] + 0.5}] 0.5
 
+    # Both leave the channel downward between columns and run out below the
+    # rows, so that no track of theirs passes the sense-node drop
+    set dir [expr {$side eq "P" ? -1 : 1}]
+    set suffix [string tolower $side]
+    set x_out [expr {[column_x re_$suffix] - $dir * $col_pitch / 2.0}]
+    set x_bottom [expr {[column_x ls_$suffix] - $dir * $col_pitch / 2.0}]
     set y_out [track_at chan $chan_track($out)]
     set y_bottom [track_at chan $chan_track($bottom)]
-    vwire metal4 $xv $y_out $y_top 0.5
-    via3 $xv $y_out
-    tap chan $chan_track($out) $out $xv
-    vwire metal4 $xc $y_bot $y_bottom 0.5
-    via3 $xc $y_bottom
-    tap chan $chan_track($bottom) $bottom $xc
+    via3 $x_out $y_out
+    tap chan $chan_track($out) $out $x_out
+    vwire metal4 $x_out $y_exit_out $y_out 0.25
+    hwire metal4 $y_exit_out [expr {min($xv, $x_out) - 0.25}] [expr {max($xv, $x_out) + 0.25}] 0.25
+    vwire metal4 $xv $y_exit_out $y_top 0.5
+    via3 $x_bottom $y_bottom
+    tap chan $chan_track($bottom) $bottom $x_bottom
+    vwire metal4 $x_bottom $y_exit_bottom $y_bottom 0.25
+    hwire metal4 $y_exit_bottom [expr {min($xc, $x_bottom) - 0.25}] [expr {max($xc, $x_bottom) + 0.25}] 0.25
+    vwire metal4 $xc $y_bot $y_exit_bottom 0.5
 }
 
 # ------------------------------------------------------------------------------

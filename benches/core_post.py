@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# core_post.py  sensitivity error of the core bench from its table
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TICK = 312.5e-9
+PERIOD = 32 * TICK
+
+# vout is taken at tick 30.9, just before tr lets go of the hold capacitors.
+# dC must be still from the excitation step at tick 5.5 to that point.
+SAMPLE_TICK = 30.9
+STILL_FROM_TICK = 3.0
+
+# range level, number of Cf units, full scale, periods at -FS and +FS
+RANGES = {
+    "low": (0, 1, 25e-15, (1, 2)),
+    "high": (1, 4, 100e-15, (4, 5)),
+}
+
+
+class CoreError(RuntimeError):
+    pass
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CoreError(f"{path}: no such file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise CoreError(f"{path}:{number}: expected 'name value'")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError:
+            raise CoreError(f"{path}:{number}: {fields[1]} is not a number") from None
+    for name in ("cf_unit", "vexc", "t0"):
+        if name not in params:
+            raise CoreError(f"{path}: no {name}")
+    if not 1e-15 < params["cf_unit"] < 1e-13:
+        raise CoreError(f"{path}: cf_unit {params['cf_unit']} is not a unit capacitor")
+    if not 0.5 < params["vexc"] < 1.5:
+        raise CoreError(f"{path}: vexc {params['vexc']} is not an excitation")
+    return params
+
+
+def read_wave(path):
+    """time, vod, dc (fF) and rng columns of a wrdata table."""
+    path = Path(path)
+    if not path.is_file():
+        raise CoreError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise CoreError(f"{path}: fewer than two rows")
+    header = lines[0].split()
+    names = ("time", "vod", "dc", "rng")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise CoreError(f"{path}: no column {' '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise CoreError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise CoreError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise CoreError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise CoreError(f"{path}: time does not rise")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def at(wave, name, when):
+    time = wave["time"]
+    if when < time[0] or when > time[-1]:
+        raise CoreError(f"{when:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, wave[name]))
+
+
+def conversion(wave, t0, period, level, vdd):
+    """vout and dC of one period, checked for a still dC and the right range."""
+    start = t0 + period * PERIOD
+    taken = start + SAMPLE_TICK * TICK
+    inside = (wave["time"] >= start + STILL_FROM_TICK * TICK) & (wave["time"] <= taken)
+    if not np.any(inside):
+        raise CoreError(f"no points in period {period}")
+    dc = wave["dc"][inside]
+    if dc.max() - dc.min() > 1e-6:
+        raise CoreError(f"dC moves during period {period}")
+    rng = wave["rng"][(wave["time"] >= start) & (wave["time"] <= taken)]
+    if np.any((rng > vdd / 2) != bool(level)):
+        raise CoreError(f"period {period} is not wholly in range {level}")
+    return at(wave, "vod", taken), at(wave, "dc", taken) * 1e-15
+
+
+def sens_error_pct(wave, params, name, vdd):
+    level, units, full_scale, periods = RANGES[name]
+    (v_low, dc_low), (v_high, dc_high) = (
+        conversion(wave, params["t0"], period, level, vdd) for period in periods)
+    for dc, expected in ((dc_low, -full_scale), (dc_high, full_scale)):
+        if abs(dc - expected) > 1e-3 * full_scale:
+            raise CoreError(f"{name} range: dC {dc:.4g} F where {expected:.4g} F was planned")
+    slope = (v_high - v_low) / (dc_high - dc_low)
+    ideal = params["vexc"] / (units * params["cf_unit"])
+    return 100 * (slope / ideal - 1)
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise CoreError("nothing to choose the worst from")
+    return max(values, key=abs)
+
+
+def figures(folder, vdd):
+    params = read_params(Path(folder) / "params.txt")
+    wave = read_wave(Path(folder) / "wave.txt")
+    errors = {name: sens_error_pct(wave, params, name, vdd) for name in RANGES}
+    return {
+        "sens_err_pct": worst(errors.values()),
+        "sens_err_low_pct": errors["low"],
+        "sens_err_high_pct": errors["high"],
+        "cf_unit_ff": params["cf_unit"] * 1e15,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        print("core_post: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    try:
+        values = figures(args.folder, float(vdd))
+    except CoreError as error:
+        print(f"core_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
