@@ -18,6 +18,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 all: build
 
 include mk/seq.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -31,7 +32,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-build: netlist seq
+build: netlist seq layout
 
 # ------------------------------------------------------------------------------
 # Simulation

@@ -828,6 +828,6 @@ foreach net {VCM PM OP ON VOUTP VOUTN cfp1 cfp2 cfp3 cfn1 cfn2 cfn3 cr_drive cls
 # ------------------------------------------------------------------------------
 
 select top cell
-puts "ctcore bbox [box values]"
 gds write $out_dir/ctcore.gds
+puts "ctcore: wrote $out_dir/ctcore.gds"
 quit -noprompt
