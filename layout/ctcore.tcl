@@ -42,7 +42,7 @@ set cr_pitch_x   [expr {$cr_size + 3.0}]
 set cls_pitch_x  [expr {$cls_size + 3.0}]
 set cls_pitch_y  [expr {$cls_size + 1.6}]
 
-# Track order, counted up from the track next to the devices' far side
+# Gate tracks below the nfets and above the pfets, counted upward
 set ngate_tracks {azi_buf azi_bar az_buf re_buf ree_buf ls_buf rng_buf rng_bar x_bar x_buf}
 set pgate_tracks {azi_bar azi_buf az_bar re_bar ree_bar ls_bar rng_bar rng_buf x_bar x_buf}
 
@@ -80,7 +80,7 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Metals go down before each cut, since a cut drawn first would be split
+# Vias with their landing pads
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -218,11 +218,12 @@ proc cap_shape {cell} {
 # Track bookkeeping
 # ------------------------------------------------------------------------------
 
-# Each track is painted at the end from its leftmost to its rightmost tap
+# Each track is painted at the end, from its leftmost to its rightmost
+# connection
 array set track_x {}
 array set track_y {}
 
-proc tap {region index net x} {
+proc on_track {region index net x} {
     global track_x
     lappend track_x($region,$index,$net) $x
 }
@@ -292,7 +293,7 @@ proc hook_stripe {kind stripe net rail} {
     set y_end [track_at chan $chan_track($net)]
     vwire metal2 $x $y_via $y_end 0.115
     via2 $x $y_end
-    tap chan $chan_track($net) $net $x
+    on_track chan $chan_track($net) $net $x
 }
 
 proc hook_gate {kind gate net} {
@@ -315,7 +316,7 @@ proc hook_gate {kind gate net} {
     vwire metal1 $x $y_pad $y 0.1
     via1 $x $y
     via2 $x $y
-    tap $region $index $net $x
+    on_track $region $index $net $x
 }
 
 # Vertical metal2 between two tracks, through a gap between columns
@@ -330,7 +331,7 @@ proc connector {x from_region from_net to_region to_net} {
         }
         set y [track_at $region $index]
         via2 $x $y
-        tap $region $index $net $x
+        on_track $region $index $net $x
         lappend ends $y
     }
     vwire metal2 $x {*}$ends 0.115
@@ -393,59 +394,50 @@ foreach unit $bank c {0 1 2 3 4 5 6 7} {
     }
 }
 
-# Output, level-shift and auto-zero switches of each side, mirrored about
-# the bank. Each side's list runs outward from the bank.
-set side_p {
-    az    {VCM VOUTP az}       {VCM VOUTP az}
-    ree   {clsp VCM ree}       {clsp VCM ree}
-    ls    {OP clsp ls}         {OP clsp ls}
-    re    {OP VOUTP re}        {OP VOUTP re}
-    azo2  {azi_midp OP azi}    {azi_midp OP azi}
-    azo1  {azi_midp OP azi}    {azi_midp OP azi}
-    azc   {VCM azi_midp azc}   {VCM azi_midp azc}
-    azi   {}                   {S2 azi_midp azi}
+# Output, level-shift and auto-zero switches of the P side, listed outward
+# from the bank as name, pfet and nfet, each {left right gate width}. The
+# outer auto-zero leg is the schematic's nf=2 pair, drawn as two columns.
+set side_p [list \
+    az   [list VCM      VOUTP    az_bar  $sw_w]  [list VCM      VOUTP    az_buf  $sw_w]  \
+    ree  [list clsp     VCM      ree_bar $sw_w]  [list clsp     VCM      ree_buf $sw_w]  \
+    ls   [list OP       clsp     ls_bar  $sw_w]  [list OP       clsp     ls_buf  $sw_w]  \
+    re   [list OP       VOUTP    re_bar  $sw_w]  [list OP       VOUTP    re_buf  $sw_w]  \
+    azo2 [list azi_midp OP       azi_bar $azo_w] [list azi_midp OP       azi_buf $azo_w] \
+    azo1 [list azi_midp OP       azi_bar $azo_w] [list azi_midp OP       azi_buf $azo_w] \
+    azc  [list VCM      azi_midp azi_buf $azc_w] [list VCM      azi_midp azi_bar $azc_w] \
+    azi  {}                                      [list S2       azi_midp azi_buf $azi_w] \
+]
+
+# The N side mirrors the P side's nets left to right
+proc mirror {dev} {
+    if {$dev eq ""} {
+        return {}
+    }
+    lassign $dev left right gate w
+    set map {VOUTP VOUTN clsp clsn OP ON azi_midp azi_midn S2 S1}
+    return [list [string map $map $right] [string map $map $left] $gate $w]
 }
 
-proc side_devices {name pnets nnets} {
-    global plvt nlvt lp ln sw_w azo_w azc_w azi_w
-    set gates {az {az_bar az_buf} ree {ree_bar ree_buf} ls {ls_bar ls_buf} re {re_bar re_buf}
-               azi {azi_bar azi_buf} azc {azi_buf azi_bar}}
-    set pdev {}
-    set ndev {}
-    if {$pnets ne ""} {
-        lassign $pnets left right kind
-        set w [expr {$kind eq "azc" ? $azc_w : $kind eq "azi" ? $azo_w : $sw_w}]
-        set pdev [list $plvt $w $lp $left $right [lindex [dict get $gates $kind] 0]]
+proc side_column {name x pdev ndev} {
+    global plvt nlvt lp ln
+    set p {}
+    set n {}
+    if {$pdev ne ""} {
+        lassign $pdev left right gate w
+        set p [list $plvt $w $lp $left $right $gate]
     }
-    lassign $nnets left right kind
-    if {$name eq "azi"} {
-        set w $azi_w
-    } else {
-        set w [expr {$kind eq "azc" ? $azc_w : $kind eq "azi" ? $azo_w : $sw_w}]
+    if {$ndev ne ""} {
+        lassign $ndev left right gate w
+        set n [list $nlvt $w $ln $left $right $gate]
     }
-    set ndev [list $nlvt $w $ln $left $right [lindex [dict get $gates $kind] 1]]
-    return [list $pdev $ndev]
+    column $name $x $p $n
 }
 
 set index 0
-foreach {name pnets nnets} $side_p {
+foreach {name pdev ndev} $side_p {
     set offset [expr {$pair_half + $part_gap + $index * $col_pitch}]
-    lassign [side_devices $name $pnets $nnets] pdev ndev
-    column ${name}_p [expr {[pc 0] - $offset}] $pdev $ndev
-
-    # The N side mirrors the nets left to right
-    set swap {}
-    foreach nets [list $pnets $nnets] {
-        if {$nets eq ""} {
-            lappend swap {}
-            continue
-        }
-        lassign $nets left right kind
-        set map {VOUTP VOUTN clsp clsn OP ON azi_midp azi_midn S2 S1}
-        lappend swap [list [string map $map $right] [string map $map $left] $kind]
-    }
-    lassign [side_devices $name {*}$swap] pdev ndev
-    column ${name}_n [expr {[pc 7] + $offset}] $pdev $ndev
+    side_column ${name}_p [expr {[pc 0] - $offset}] $pdev $ndev
+    side_column ${name}_n [expr {[pc 7] + $offset}] [mirror $pdev] [mirror $ndev]
     incr index
 }
 set x_left  [expr {[pc 0] - $pair_half - $part_gap - ($index - 1) * $col_pitch}]
@@ -570,7 +562,7 @@ foreach x [list [expr {[gap 1] - 0.6}] [expr {[gap 3] + 0.6}]] {
     via1 $x $y_rail_p
     vwire metal2 $x $y_rail_p [track_at chan $chan_track(VDD)] 0.115
     via2 $x [track_at chan $chan_track(VDD)]
-    tap chan $chan_track(VDD) VDD $x
+    on_track chan $chan_track(VDD) VDD $x
 }
 
 # Gate lines used on both rows, away from the sense-node tracks
@@ -614,10 +606,10 @@ foreach unit $bank c {0 1 2 3 4 5 6 7} {
     via2 $x [uy 1]
     vwire metal2 $x [uy 1] $y 0.115
     via2 $x $y
-    tap chan $chan_track($net) $net $x
+    on_track chan $chan_track($net) $net $x
 }
 
-# The dummy ring reaches the VSS rail from the unit below the fifth column
+# The dummy ring reaches the VSS rail from the dummy below the fifth unit
 set x_dummy [expr {[ux 5] + $tap_dummy}]
 via2 $x_dummy [uy 0]
 vwire metal2 $x_dummy [uy 0] $y_jog 0.115
@@ -666,7 +658,7 @@ foreach x [list $x_s1 $x_s2] net {S1 S2} y_top [list $yb1 $yb2] {
     vwire metal5 $x $y $y_top 0.8
     via4 $x $y
     via3 $x $y
-    tap chan $chan_track($net) $net $x
+    on_track chan $chan_track($net) $net $x
 }
 
 # ------------------------------------------------------------------------------
@@ -680,6 +672,9 @@ lassign [dict get $cap(cr) strip] - - cr_strip_x1 -
 set cr_top_x [expr {($cr_top_x0 + $cr_top_x1) / 2.0}]
 set cr_tap   [expr {$cr_capm_x1 + 0.38}]
 set y_cr     [expr {$yb2 + 8.0 - $cr_plate_y0}]
+
+# The pair sits 8 um above the S2 bar. Closer, the bar adds to S2's share of
+# the cr_drive plates and the pair no longer matches.
 set x_mid    [expr {([ux 0] + [ux 9]) / 2.0}]
 proc cr_x {i} { return [expr {$::x_mid + ($i - 1.5) * $::cr_pitch_x}] }
 
@@ -702,8 +697,8 @@ foreach i {0 3} a {2 7} {
     via2 $x_to [uy 2]
 }
 
-# Bottom plates join and drop to the drive under the fixed P unit, clear of
-# the sense-node strips, then step over to the gap between the drives
+# Bottom plates join and drop past the fixed N unit, clear of the sense-node
+# strips, then step over to the gap between the drives
 set x_cr1 [expr {[cr_x 1] + $cr_tap}]
 set x_cr2 [expr {[cr_x 2] + $cr_tap}]
 set x_drop [expr {[ux 3] + 3.3}]
@@ -712,11 +707,10 @@ vwire metal2 $x_drop $y_jog $y_cr 0.115
 hwire metal2 $y_jog [expr {min([gap 2], $x_drop) - 0.115}] [expr {max([gap 2], $x_drop) + 0.115}] 0.115
 vwire metal2 [gap 2] [track_at chan $chan_track(cr_drive)] $y_jog 0.115
 via2 [gap 2] [track_at chan $chan_track(cr_drive)]
-tap chan $chan_track(cr_drive) cr_drive [gap 2]
+on_track chan $chan_track(cr_drive) cr_drive [gap 2]
 
-# Top plates: S1 on metal4 under the S2 bar, S2 on metal5
-# Both leave downward on the same narrow metal4 stub, so that each sees the
-# same part of its own bottom plate. S1 passes under the S2 bar.
+# Both top plates leave downward on the same narrow metal4 stub, so that each
+# sees the same part of its own bottom plate. S1 passes under the S2 bar.
 lassign [dict get $cap(cr) top] - cr_top_y0 - -
 set y_stub [expr {$y_cr + $cr_top_y0 + 0.1}]
 vwire metal4 [expr {[cr_x 1] + $cr_top_x}] [expr {$yb1 - 0.8}] $y_stub 0.165
@@ -732,23 +726,20 @@ lassign [dict get $cap(cls) plate] cls_plate_x0 cls_plate_y0 cls_plate_x1 cls_pl
 lassign [dict get $cap(cls) top] cls_top_x0 cls_top_y0 cls_top_x1 -
 lassign [dict get $cap(cls) strip] cls_strip_x0 - cls_strip_x1 cls_strip_y1
 set cls_top_x [expr {($cls_top_x0 + $cls_top_x1) / 2.0}]
-set y_mid [expr {($y_nt + $y_pb) / 2.0}]
-set cls_y0 [expr {$y_mid - $cls_pitch_y / 2.0}]
-set cls_y1 [expr {$y_mid + $cls_pitch_y / 2.0}]
-set y_top [expr {$cls_y1 + $cls_plate_y1 + 1.5}]
-set y_bot [expr {$cls_y0 + $cls_plate_y0 - 1.5}]
-set y_exit_out    [expr {$track_y(ngate) - 1.0}]
-set y_exit_bottom [expr {$track_y(ngate) - 2.0}]
 
-# Each side: the output joins the top plates above the array, and the
-# bottom plates join below it. side, output, bottom net, output and bottom
-# drop x, first unit x.
-set x_cls_v(P) [expr {$x_s2 - 8.0}]
-set x_cls_c(P) [expr {$x_cls_v(P) - 1.5}]
-set x_cls_v(N) [expr {$x_s1 + 8.0}]
-set x_cls_c(N) [expr {$x_cls_v(N) + 1.5}]
-set x_cls0(P) [expr {$x_cls_c(P) - 1.5 - $cls_plate_x1 - $cls_pitch_x}]
-set x_cls0(N) [expr {$x_cls_c(N) + 2.5 - $cls_plate_x0}]
+# The arrays sit under the rows, P under the left half and N under the right.
+# The output joins the top plates on a bar above each array. The bottom plates
+# join on a bar below it, reached down the gap between the arrays.
+set x_centre   [expr {($x_left + $x_right) / 2.0}]
+set y_exit     [expr {$track_y(ngate) - $track_half - 0.65}]
+set y_top      [expr {$y_exit - 1.8}]
+set cls_y1     [expr {$y_top - 1.5 - $cls_plate_y1}]
+set cls_y0     [expr {$cls_y1 - $cls_pitch_y}]
+set y_bot      [expr {$cls_y0 + $cls_plate_y0 - 1.5}]
+set x_side(P)  [expr {$x_centre - 1.4}]
+set x_side(N)  [expr {$x_centre + 1.4}]
+set x_cls0(P)  [expr {$x_side(P) - 0.8 - $cls_plate_x1 - $cls_pitch_x}]
+set x_cls0(N)  [expr {$x_side(N) + 0.8 - $cls_plate_x0}]
 
 foreach side {P N} out {VOUTP VOUTN} bottom {clsp clsn} {
     set tops {}
@@ -764,31 +755,30 @@ foreach side {P N} out {VOUTP VOUTN} bottom {clsp clsn} {
         lappend tops [expr {$x + $cls_top_x}]
         lappend strips [expr {$x + ($cls_strip_x0 + $cls_strip_x1) / 2.0}]
     }
-    set xv $x_cls_v($side)
-    set xc $x_cls_c($side)
-    set tops [concat $tops $xv]
-    set strips [concat $strips $xc]
-    hwire metal4 $y_top [expr {[tcl::mathfunc::min {*}$tops] - 2.0}] [expr {[tcl::mathfunc::max {*}$tops] + 2.0}] 1.0
-    hwire metal4 $y_bot [expr {[tcl::mathfunc::min {*}$strips] - 0.5}] [expr {[tcl::mathfunc::max {*}$strips] + 0.5}] 0.5
 
-    # Both leave the channel downward between columns and run out below the
-    # rows, so that no track of theirs passes the sense-node drop
+    # Both leave the channel downward between columns, so that no track of
+    # theirs passes the sense-node drop. The bottom plates turn towards the
+    # centre, away from the output's drop.
     set dir [expr {$side eq "P" ? -1 : 1}]
     set suffix [string tolower $side]
     set x_out [expr {[column_x re_$suffix] - $dir * $col_pitch / 2.0}]
     set x_bottom [expr {[column_x ls_$suffix] - $dir * $col_pitch / 2.0}]
     set y_out [track_at chan $chan_track($out)]
     set y_bottom [track_at chan $chan_track($bottom)]
+
+    lappend tops $x_out
+    hwire metal4 $y_top [expr {[tcl::mathfunc::min {*}$tops] - 2.0}] [expr {[tcl::mathfunc::max {*}$tops] + 2.0}] 1.0
     via3 $x_out $y_out
-    tap chan $chan_track($out) $out $x_out
-    vwire metal4 $x_out $y_exit_out $y_out 0.25
-    hwire metal4 $y_exit_out [expr {min($xv, $x_out) - 0.25}] [expr {max($xv, $x_out) + 0.25}] 0.25
-    vwire metal4 $xv $y_exit_out $y_top 0.5
+    on_track chan $chan_track($out) $out $x_out
+    vwire metal4 $x_out $y_top $y_out 0.25
+
+    lappend strips $x_side($side)
+    hwire metal4 $y_bot [expr {[tcl::mathfunc::min {*}$strips] - 0.5}] [expr {[tcl::mathfunc::max {*}$strips] + 0.5}] 0.5
     via3 $x_bottom $y_bottom
-    tap chan $chan_track($bottom) $bottom $x_bottom
-    vwire metal4 $x_bottom $y_exit_bottom $y_bottom 0.25
-    hwire metal4 $y_exit_bottom [expr {min($xc, $x_bottom) - 0.25}] [expr {max($xc, $x_bottom) + 0.25}] 0.25
-    vwire metal4 $xc $y_bot $y_exit_bottom 0.5
+    on_track chan $chan_track($bottom) $bottom $x_bottom
+    vwire metal4 $x_bottom $y_exit $y_bottom 0.25
+    hwire metal4 $y_exit [expr {min($x_side($side), $x_bottom) - 0.25}] [expr {max($x_side($side), $x_bottom) + 0.25}] 0.25
+    vwire metal4 $x_side($side) $y_bot $y_exit 0.25
 }
 
 # ------------------------------------------------------------------------------
