@@ -74,7 +74,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args(argv)
     try:
         plot(Path(args.gds), Path(args.png), args.width)
