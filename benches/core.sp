@@ -16,11 +16,13 @@ core: charge transfer through the drawn core at full scale in both ranges
 * Phase table
 * ------------------------------------------------------------------------------
 
-* One 32-tick period per conversion, period k starting at tp(k). The bias
-* settles during the supply ramp and the first period, which is not judged.
+* One 32-tick period per conversion, period k starting at tp(k). Before t0
+* the lines hold the sequencer's reset state, while the bias and the common
+* mode settle.
 .param tick=312.5n period={32*tick}
-.param t0=8u edge=1n
+.param t0=8u edge=1n excitation=0.9
 .csparam t_first={t0}
+.csparam vexc_level={excitation}
 .func tp(k) {t0+k*period}
 .func on(a) {t0+a*tick}
 .func width(a, b) {(b-a)*tick-edge}
@@ -33,14 +35,12 @@ vsup  sups  0     pwl(0 0 2u {vdd})
 rsup  sups  VDD   0.5
 csup  VDD   0     1n
 
-vexc  excs  0     0.9
+vexc  excs  0     {excitation}
 rexc  excs  VEXC  50
 cexc  VEXC  0     100p
 
 * Each line toggles with 1 ns edges through 100 Ohm, as the sequencer's
-* outputs do. Until t0 the lines hold the sequencer's reset state, with the
-* auto-zero loop closed so that the common mode settles, and the lines that
-* are high in reset start by falling.
+* outputs do. The lines that are high in reset start by falling.
 vazi  azis  0  pulse({vdd} 0 {on(4.0)}  {edge} {edge} {width(4.0, 32.5)}  {period})
 vaz   azs   0  pulse({vdd} 0 {on(4.5)}  {edge} {edge} {width(4.5, 32.5)}  {period})
 vree  rees  0  pulse({vdd} 0 {on(19.0)} {edge} {edge} {width(19.0, 32.5)} {period})
@@ -126,7 +126,7 @@ wrdata wave.txt vod dc rng
 meas tran icu avg i(vcu) from=0.2u to=0.8u
 let cfu = -icu / 1e6
 echo "cf_unit $&cfu" > params.txt
-echo "vexc 0.9" >> params.txt
+echo "vexc $&vexc_level" >> params.txt
 echo "t0 $&t_first" >> params.txt
 .endc
 .end
