@@ -13,7 +13,7 @@ TICK = 312.5e-9
 PERIOD = 32 * TICK
 
 # vout is taken at tick 30.9, just before tr lets go of the hold capacitors.
-# dC must be still from the excitation step at tick 5.5 to that point.
+# dC must be still from tick 3, before the excitation step at 5.5, to then.
 SAMPLE_TICK = 30.9
 STILL_FROM_TICK = 3.0
 
