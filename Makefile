@@ -32,7 +32,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-build: netlist seq layout
+build: netlist seq draw
 
 # ------------------------------------------------------------------------------
 # Simulation

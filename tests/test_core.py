@@ -1,20 +1,16 @@
 # ------------------------------------------------------------------------------
-# test_core_post.py  known answers for the core bench's sensitivity figure
+# test_core.py  known answers for the core bench's sensitivity figure
 # ------------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("core_post", ROOT / "benches" / "core_post.py")
-core_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(core_post)
+from romer import core
 
-TICK = core_post.TICK
-PERIOD = core_post.PERIOD
+TICK = core.TICK
+PERIOD = core.PERIOD
 VDD = 1.8
 T0 = 8e-6
 CF = 28e-15
@@ -25,7 +21,7 @@ PLAN = [(-25, 0), (-25, 0), (25, 0), (-100, 1), (-100, 1), (100, 1)]
 
 
 def sample_time(period):
-    return T0 + period * PERIOD + core_post.SAMPLE_TICK * TICK
+    return T0 + period * PERIOD + core.SAMPLE_TICK * TICK
 
 
 def build(folder, gain_low=1.0, gain_high=1.0, offset=0.0, plan=PLAN, decoy=0.0,
@@ -71,51 +67,51 @@ def build(folder, gain_low=1.0, gain_high=1.0, offset=0.0, plan=PLAN, decoy=0.0,
 # ------------------------------------------------------------------------------
 
 def test_ideal_transfer_reads_zero(tmp_path):
-    values = core_post.figures(build(tmp_path), VDD)
+    values = core.figures(build(tmp_path), VDD)
     assert values["sens_err_low_pct"] == pytest.approx(0, abs=1e-6)
     assert values["sens_err_high_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_gain_error_of_each_range(tmp_path):
-    values = core_post.figures(build(tmp_path, gain_low=0.98, gain_high=1.01), VDD)
+    values = core.figures(build(tmp_path, gain_low=0.98, gain_high=1.01), VDD)
     assert values["sens_err_low_pct"] == pytest.approx(-2.0, abs=1e-6)
     assert values["sens_err_high_pct"] == pytest.approx(1.0, abs=1e-6)
     assert values["sens_err_pct"] == pytest.approx(-2.0, abs=1e-6)
 
 
 def test_offset_does_not_move_the_slope(tmp_path):
-    values = core_post.figures(build(tmp_path, gain_low=0.99, offset=0.03), VDD)
+    values = core.figures(build(tmp_path, gain_low=0.99, offset=0.03), VDD)
     assert values["sens_err_low_pct"] == pytest.approx(-1.0, abs=1e-6)
 
 
 def test_half_the_gain_reads_minus_fifty(tmp_path):
-    values = core_post.figures(build(tmp_path, gain_low=0.5, gain_high=0.5), VDD)
+    values = core.figures(build(tmp_path, gain_low=0.5, gain_high=0.5), VDD)
     assert values["sens_err_pct"] == pytest.approx(-50.0, abs=1e-6)
 
 
 def test_a_unit_twice_the_bank_reads_plus_hundred(tmp_path):
     folder = build(tmp_path)
     (folder / "params.txt").write_text(f"cf_unit {2 * CF}\nvexc {VEXC}\nt0 {T0}\n")
-    assert core_post.figures(folder, VDD)["sens_err_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert core.figures(folder, VDD)["sens_err_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
 def test_swapped_sides_read_minus_two_hundred(tmp_path):
-    values = core_post.figures(build(tmp_path, gain_low=-1.0, gain_high=-1.0), VDD)
+    values = core.figures(build(tmp_path, gain_low=-1.0, gain_high=-1.0), VDD)
     assert values["sens_err_pct"] == pytest.approx(-200.0, abs=1e-6)
 
 
 def test_dead_output_reads_minus_hundred(tmp_path):
-    values = core_post.figures(build(tmp_path, gain_low=0.0, gain_high=0.0, offset=0.9), VDD)
+    values = core.figures(build(tmp_path, gain_low=0.0, gain_high=0.0, offset=0.9), VDD)
     assert values["sens_err_pct"] == pytest.approx(-100.0, abs=1e-6)
 
 
 def test_sample_is_taken_at_its_tick(tmp_path):
-    values = core_post.figures(build(tmp_path, gain_low=1.01, decoy=0.2), VDD)
+    values = core.figures(build(tmp_path, gain_low=1.01, decoy=0.2), VDD)
     assert values["sens_err_low_pct"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_the_sample_tick_precedes_the_hold():
-    assert 30.5 < core_post.SAMPLE_TICK < 31.0
+    assert 30.5 < core.SAMPLE_TICK < 31.0
 
 
 # ------------------------------------------------------------------------------
@@ -129,12 +125,12 @@ def test_the_sample_tick_precedes_the_hold():
     ((-1.5, 2.0), 2.0),
 ])
 def test_worst_keeps_sign_in_either_order(values, expected):
-    assert core_post.worst(values) == expected
+    assert core.worst(values) == expected
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(core_post.CoreError):
-        core_post.worst([])
+    with pytest.raises(core.CoreError):
+        core.worst([])
 
 
 # ------------------------------------------------------------------------------
@@ -144,15 +140,15 @@ def test_worst_of_nothing_fails():
 def test_missing_table_fails(tmp_path):
     folder = build(tmp_path)
     (folder / "wave.txt").unlink()
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_missing_params_fails(tmp_path):
     folder = build(tmp_path)
     (folder / "params.txt").unlink()
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 @pytest.mark.parametrize("text", [
@@ -165,8 +161,8 @@ def test_missing_params_fails(tmp_path):
 def test_garbled_params_fail(tmp_path, text):
     folder = build(tmp_path)
     (folder / "params.txt").write_text(text)
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_garbled_table_fails(tmp_path):
@@ -174,8 +170,8 @@ def test_garbled_table_fails(tmp_path):
     lines = (folder / "wave.txt").read_text().splitlines()
     lines[100] = lines[100].replace(lines[100].split()[1], "nan")
     (folder / "wave.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_short_row_fails(tmp_path):
@@ -183,43 +179,43 @@ def test_short_row_fails(tmp_path):
     lines = (folder / "wave.txt").read_text().splitlines()
     lines[50] = " ".join(lines[50].split()[:3])
     (folder / "wave.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_run_cut_short_fails(tmp_path):
     folder = build(tmp_path, plan=PLAN[:5])
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_moving_dc_fails(tmp_path):
     folder = build(tmp_path, dc_step=T0 + 4 * PERIOD + 12 * TICK)
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_wrong_range_fails(tmp_path):
     folder = build(tmp_path, range_step=T0 + 2 * PERIOD + 12 * TICK)
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_unplanned_full_scale_fails(tmp_path):
     plan = list(PLAN)
     plan[2] = (20, 0)
     folder = build(tmp_path, plan=plan)
-    with pytest.raises(core_post.CoreError):
-        core_post.figures(folder, VDD)
+    with pytest.raises(core.CoreError):
+        core.figures(folder, VDD)
 
 
 def test_main_fails_without_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert core_post.main(["--folder", str(build(tmp_path))]) != 0
+    assert core.main(["--folder", str(build(tmp_path))]) != 0
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert core_post.main(["--folder", str(build(tmp_path, gain_low=0.97))]) == 0
+    assert core.main(["--folder", str(build(tmp_path, gain_low=0.97))]) == 0
     out = capsys.readouterr().out
     assert "sens_err_pct = -3" in out

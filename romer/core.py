@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# core_post.py  sensitivity error of the core bench from its table
+# core.py  sensitivity error of the core bench from its table
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -144,12 +144,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
-        print("core_post: SIGNOFF_VDD is not set", file=sys.stderr)
+        print("core: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
     try:
         values = figures(args.folder, float(vdd))
     except CoreError as error:
-        print(f"core_post: {error}", file=sys.stderr)
+        print(f"core: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
