@@ -141,7 +141,9 @@ held at VCM while azi is low.
 
 The inner gate of the T switch moved the sense-node common mode by 3.5 mV at
 ss_cold, which raised the gain by 0.38%. Half-size dummies on each sense
-node, driven by the opposite phase, bring the shift to 0.8 mV.
+node, driven by the opposite phase, bring the shift to 0.8 mV. The dummies
+were later removed for the offset (note 4.4). With the smaller lone nfet the
+low-range slope error at ss_cold is -0.10% (transfer bench, schematic).
 
 4.3 Complement skew
 -------------------
@@ -149,6 +151,28 @@ node, driven by the opposite phase, bring the shift to 0.8 mV.
 True and complement drives of the transmission gates were up to 76 ps apart.
 The delay gate and the true output stage were resized, and the worst skew is
 65 ps at ss_hot.
+
+4.4 Offset set by the auto-zero switch
+--------------------------------------
+
+The first whole signoff run gave an offset of 28.4 mV (mean plus 3 sigma of
+30 mismatch samples at tt, sigma 9.3 mV). The inner leg of the azi T switch
+was a transmission gate with half-size dummies of both types on each sense
+node. Every dummy adds a threshold of its own, and the lvt pfet's mismatch
+coefficient is twice the nfet's, so the dummies added mismatch instead of
+cancelling it. The inner leg is now a lone lvt nfet with no dummy, because
+the sense nodes only sit at VCM plus a few mV. At 14/0.15 the offset bench
+(``signoff sim ... offset --samples 30`` at tt) gave 17.96 mV with sigma
+5.97 mV. Scratch runs of the bench's sample decks, with the kit's mismatch
+factor set to zero in all but one group of devices (nine seeds), gave a
+sigma of 4.1 mV from the two inner nfets, 2.5 mV from the C_R pair, 0.2 mV
+from the outer gates and under 0.03 mV from every other device of ctcore,
+and about 1 mV from ota_fd. The injected charge mismatch scales with the root
+of the gate area, so the inner nfet is now 4/0.15. The offset bench gives
+13.32 mV (sigma 4.39 mV) on the schematic, and the sample-phase loop keeps
+51 degrees at ss_cold with 2 pF (stability bench). The inner nfet is 4.35
+kOhm at VCM at ss, -40 C, 1.62 V (benches/ctcore_switch.sp). It conducts only
+near VCM, which is where the sense nodes sit.
 
 5. Sample-and-hold
 ==================
