@@ -142,9 +142,10 @@ Each was checked against the design as built.
      - 100 fF in the low range saturates the estimate, and the level shift
        then drives vout towards VCM +/- 1.6 V, beyond both rails.
      - risk (reliability, range change)
-     - open, listed in signoff/pending
+     - a strobed comparator ends the estimate of an overloaded period, which
+       then keeps vout on vo (section 5)
      - range bench, which starts from 100 fF in the low range and prints
-       range.rail_margin_mv
+       range.rail_margin_mv (row range_rails); overload bench
    * - 3
      - The gain budget used the mid-swing OTA gain for the estimate, while the
        estimate ends at VCM +/- 0.4 V, and the parasitic bench stated no dC,
@@ -181,3 +182,87 @@ was worked through the same way.
        high together only in reset, where no charge is being kept.
      - transfer and parasitic benches at ss_cold; the sequencer testbench
        checks the new reset level and the first edge of re
+
+4. Review of the first channel
+==============================
+
+The first channel on the schematic was read again against its benches and
+code, and each case below was shown on it. Every repair came with the test
+or run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The start-up figure was timed against the run's own final current and
+       clamped at zero. With the start-up device tied off the reference stays
+       near 2 pA, and the row still read met.
+     - row blind (startup)
+     - settling is the time after which the current stays within 5% of its
+       final value and inside its design range of 4 to 24 uA, or the whole
+       run if it never does; the fast ramp is timed from its start, with no
+       clamp; the final current of each ramp and their agreement are rows
+     - startup bench at every corner (rows startup, startup_iref,
+       startup_agree); planted fault startup_off (fails = "spec:startup");
+       tests/test_startup.py
+   * - 14
+     - range_toggle compared the eighth held sample with the ninth, so a
+       channel that ignores RANGE and sits clipped read 0% FS, and one 60% FS
+       off but creeping by 0.5% a sample passed.
+     - row blind (range_toggle)
+     - the eighth sample after each toggle is judged against VEXC dC/Cf with
+       Cf from the lone unit of the same run, at 20 fF after each toggle, and
+       the settled outputs of both ranges give the 4:1 step
+     - range bench (rows range_toggle and range_step); known-answer cases
+       in tests/cases/ and tests/test_post_cases.py, which read 199%, 56.5%
+       and 60% FS for a clipped, a creeping and a range-blind output
+   * - 15
+     - Six judged figures were pinned by no test: err8_pct taking the better
+       direction, the settled sample from the wrong conversion, the rail
+       margin from one side only, shift_pct inverted, a factor of 2 or the
+       wrong sample in post.offset, and pm_sh from the track configuration
+       alone.
+     - figures unpinned
+     - known-answer tables written by tests/cases/make_cases.py, tests that
+       assert each judged figure, every worst-pick with unequal values in
+       both orders
+     - tests/test_post_cases.py, tests/test_stability.py; each of the six
+       changes was applied by hand and failed a test
+   * - 16
+     - range_sync and rng had no reset, and the Icarus reset test exempted
+       rng, which without the exemption printed "rng is x after reset".
+     - unknown output after reset
+     - both are reset, and rng still follows RANGE through the synchroniser
+       while RST_N is low; the exemption is removed
+     - tb/seq_reset_tb.sv (row logic_reset); tb/seq_tb.sv (row
+       sequence_bench)
+   * - 17
+     - The two gain-boost amplifiers of ota_fd and the VCM buffer of bias are
+       feedback amplifiers whose stability was not shown.
+     - risk (stability)
+     - booster loops probed by their closed and held impedances at the fold
+       nodes, the VCM buffer by its closed-loop transfer from the divider
+     - stability bench in every phase with 2 and 6 pF (rows stab_boost and
+       stab_vcm, at least 45 degrees); tests/test_loop.py checks both
+       methods against known loops
+   * - 18
+     - The crossings of the specification's ranges were not run.
+     - risk (corners)
+     - each block's shortest bench runs at ss -40 C and ff 105 C at 1.62 V,
+       and with the passives against the transistors
+     - make crossings (benches/crossings.toml), recorded in the design notes
+   * - 19
+     - The offset was 28.4 mV as mean plus 3 sigma, set by the PMOS half of
+       the auto-zero switch and its dummies on the sense nodes.
+     - row missed (offset)
+     - the inner leg of the auto-zero switch is a lone 4/0.15 lvt nfet with
+       no dummy
+     - offset bench (30 mismatch samples); the sample-phase margin at 2 and
+       6 pF in the stability bench; the storage bench (row storage) holds the
+       output change per mV of input offset in series with one OTA input
