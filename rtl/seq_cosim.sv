@@ -5,25 +5,28 @@
 // vlnggen orders scalar ports by its own rule, so the pins travel as one input
 // and one output vector. Element 0 of each d_cosim port list is the MSB.
 module seq_cosim (
-  input  logic [2:0]  inputs,
-  output logic [10:0] outputs
+  input  logic [3:0]  inputs,
+  output logic [12:0] outputs
 );
 
   seq core (
-    .clk   (inputs[2]),
-    .rst_n (inputs[1]),
-    .range (inputs[0]),
-    .azi   (outputs[10]),
-    .az    (outputs[9]),
-    .ree   (outputs[8]),
-    .re    (outputs[7]),
-    .x     (outputs[6]),
-    .ls    (outputs[5]),
-    .tre   (outputs[4]),
-    .tr    (outputs[3]),
-    .hd    (outputs[2]),
-    .valid (outputs[1]),
-    .rng   (outputs[0])
+    .clk   (inputs[3]),
+    .rst_n (inputs[2]),
+    .range (inputs[1]),
+    .ovl   (inputs[0]),
+    .azi   (outputs[12]),
+    .az    (outputs[11]),
+    .ree   (outputs[10]),
+    .re    (outputs[9]),
+    .x     (outputs[8]),
+    .ls    (outputs[7]),
+    .tre   (outputs[6]),
+    .tr    (outputs[5]),
+    .hd    (outputs[4]),
+    .valid (outputs[3]),
+    .rng   (outputs[2]),
+    .st    (outputs[1]),
+    .over  (outputs[0])
   );
 
 endmodule

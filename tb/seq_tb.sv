@@ -8,9 +8,9 @@ module seq_tb;
 
   localparam real TICK     = 312.5;
   localparam real HALF     = TICK / 2;
-  localparam int  PHASES   = 10;
+  localparam int  PHASES   = 12;
   localparam int  HALVES   = 64;
-  localparam int  PERIODS  = 14;
+  localparam int  PERIODS  = 24;
 
   // ------------------------------------------------------------------------------
   // Phase table in half ticks
@@ -23,18 +23,26 @@ module seq_tb;
 
   // Filled element by element, which older Icarus releases also accept
   initial begin
-    rise[0] =  1;  fall[0] =  8;  held[0] = 1'b1;  names[0] = "azi";
-    rise[1] =  1;  fall[1] =  9;  held[1] = 1'b1;  names[1] = "az";
-    rise[2] =  1;  fall[2] = 38;  held[2] = 1'b1;  names[2] = "ree";
-    rise[3] = 10;  fall[3] = 39;  held[3] = 1'b1;  names[3] = "re";
-    rise[4] = 11;  fall[4] =  2;  held[4] = 1'b0;  names[4] = "x";
-    rise[5] = 40;  fall[5] = 63;  held[5] = 1'b0;  names[5] = "ls";
-    rise[6] = 41;  fall[6] = 61;  held[6] = 1'b1;  names[6] = "tre";
-    rise[7] = 42;  fall[7] = 62;  held[7] = 1'b1;  names[7] = "tr";
-    rise[8] = 63;  fall[8] = 40;  held[8] = 1'b0;  names[8] = "hd";
-    rise[9] =  1;  fall[9] = 39;  held[9] = 1'b0;  names[9] = "valid";
-    names[10] = "rng";
+    rise[0]  =  1;  fall[0]  =  8;  held[0]  = 1'b1;  names[0]  = "azi";
+    rise[1]  =  1;  fall[1]  =  9;  held[1]  = 1'b1;  names[1]  = "az";
+    rise[2]  =  1;  fall[2]  = 38;  held[2]  = 1'b1;  names[2]  = "ree";
+    rise[3]  = 10;  fall[3]  = 39;  held[3]  = 1'b1;  names[3]  = "re";
+    rise[4]  = 11;  fall[4]  =  2;  held[4]  = 1'b0;  names[4]  = "x";
+    rise[5]  = 40;  fall[5]  = 63;  held[5]  = 1'b0;  names[5]  = "ls";
+    rise[6]  = 41;  fall[6]  = 61;  held[6]  = 1'b1;  names[6]  = "tre";
+    rise[7]  = 42;  fall[7]  = 62;  held[7]  = 1'b1;  names[7]  = "tr";
+    rise[8]  = 63;  fall[8]  = 40;  held[8]  = 1'b0;  names[8]  = "hd";
+    rise[9]  =  1;  fall[9]  = 39;  held[9]  = 1'b0;  names[9]  = "valid";
+    rise[10] = 36;  fall[10] = 37;  held[10] = 1'b0;  names[10] = "st";
+    rise[11] =  1;  fall[11] = 39;  held[11] = 1'b0;  names[11] = "over";
+    names[12] = "rng";
   end
+
+  localparam int REE = 2, RE = 3, LS = 5, VALID = 9, OVER = 11;
+
+  // An overloaded period keeps ree and re closed to its end and has no level
+  // shift. re then falls with ls's usual fall.
+  localparam int RE_OVERLOADED_FALL = 63;
 
   // The release edge of the synchroniser counts as tick 30 of a period -1
   localparam int RELEASE_HALF = 60;
@@ -50,14 +58,15 @@ module seq_tb;
   // ------------------------------------------------------------------------------
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'bx;
   logic range = 1'b1;
-  logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng;
+  logic ovl = 1'bx;
+  logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over;
   logic [PHASES - 1:0] phases;
 
   seq dut (.*);
 
-  assign phases = {valid, hd, tr, tre, ls, x, re, ree, az, azi};
+  assign phases = {over, st, valid, hd, tr, tre, ls, x, re, ree, az, azi};
 
   always #(HALF) clk = ~clk;
 
@@ -70,11 +79,11 @@ module seq_tb;
   int   position = -1;         // half ticks since the release edge, -1 in reset
   int   period = -2;           // -1 for the ticks before the first period
   int   half = 0;
+  int   epoch = 0;             // releases so far
   logic moved [PHASES];
   realtime edge_time = 0;
-  logic [1:0] range_sync = 2'bxx;
-  logic rng_expected = 1'bx;
-  int   rng_known = 0;
+  logic [1:0] range_sync = 2'b00;
+  logic rng_expected = 1'b0;
 
   task automatic fail(string what);
     failures++;
@@ -90,8 +99,10 @@ module seq_tb;
     for (int i = 0; i < PHASES; i++) moved[i] = 1'b0;
   end
 
-  // Reference of the RANGE synchroniser
-  always @(posedge clk) range_sync <= {range_sync[0], range};
+  // Reference of the RANGE synchroniser, cleared by RST_N
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) range_sync <= 2'b00;
+    else        range_sync <= {range_sync[0], range};
 
   // Position, range register and period check move in one process, so that
   // none of them reads the position of the edge before
@@ -99,7 +110,10 @@ module seq_tb;
     edge_time = $realtime;
     if (clk && rst_n && position < 0) begin
       rising_edges++;
-      if (rising_edges == 2) position = 0;
+      if (rising_edges == 2) begin
+        position = 0;
+        epoch++;
+      end
     end else if (position >= 0) begin
       position++;
     end
@@ -109,22 +123,71 @@ module seq_tb;
       for (int i = 0; i < PHASES; i++)
         if (half == rise[i] || half == fall[i]) moved[i] = 1'b1;
       // re leaves its reset level on the first rising edge after the release
-      if (half == RE_LEAVES) moved[3] = 1'b1;
+      if (half == RE_LEAVES) moved[RE] = 1'b1;
       if (half == 0) check_period();
     end
-    if (!clk) begin
-      if (position < 0 || half == 1) rng_expected = range_sync[1];
-      if (!$isunknown(range_sync[1])) rng_known++;
-    end
+    if (!clk && rst_n && (position < 0 || half == 1)) rng_expected = range_sync[1];
   end
 
+  always @(negedge rst_n) rng_expected = 1'b0;
+
+  // ------------------------------------------------------------------------------
+  // Overload comparator
+  // ------------------------------------------------------------------------------
+
+  // OVL follows the request a few ns after st rises and holds it until the next
+  // strobe, as the latch of the comparator does. decided keeps each period's
+  // decision, offset by two so that period -2 has a place.
+  localparam real DECIDE = 3.0;
+
+  logic overload_request = 1'b0;
+  logic decided [PERIODS + 2];
+  int   strobes = 0;
+  int   overloads = 0;
+
+  function automatic logic overloaded(int at_period);
+    if (at_period < -2 || at_period >= PERIODS) return 1'b0;
+    return decided[at_period + 2];
+  endfunction
+
+  initial for (int i = 0; i < PERIODS + 2; i++) decided[i] = 1'b0;
+
+  always @(negedge rst_n)
+    for (int i = 0; i < PERIODS + 2; i++) decided[i] = 1'b0;
+
+  always @(posedge st) begin
+    strobes++;
+    if (!rst_n || position < 0) fail("st rose in reset");
+    else if (period >= 0 && period < PERIODS) decided[period + 2] = overload_request;
+    if (overload_request) overloads++;
+    #(DECIDE) ovl = overload_request;
+  end
+
+  // ------------------------------------------------------------------------------
+  // Expected levels
+  // ------------------------------------------------------------------------------
+
+  function automatic logic planned(int phase, int at, int in_period);
+    logic current, earlier;
+    current = overloaded(in_period);
+    earlier = overloaded(in_period - 1);
+    case (phase)
+      REE:   return tabled(phase, at) || (current && at >= fall[REE]) || (earlier && at < rise[REE]);
+      RE:    return current ? at >= rise[RE] && at < RE_OVERLOADED_FALL : tabled(phase, at);
+      LS:    return !current && tabled(phase, at);
+      VALID: return !earlier && tabled(phase, at);
+      OVER:  return earlier && tabled(phase, at);
+      default: return tabled(phase, at);
+    endcase
+  endfunction
+
   // An output keeps its reset level until the table first moves it after the
-  // release, and VALID stays low through the first period
+  // release, and VALID and OVER stay low through the first period
   function automatic logic expected(int phase);
     if (position < 0) return held[phase];
-    if (phase == 9 && period < 1) return 1'b0;
+    if ((phase == VALID || phase == OVER) && period < 1) return 1'b0;
     if (!moved[phase]) return held[phase];
-    return tabled(phase, half);
+    return planned(phase, half, period);
   endfunction
 
   // ------------------------------------------------------------------------------
@@ -133,13 +196,24 @@ module seq_tb;
 
   task automatic check_levels(string when);
     string place;
+    int    sample_period;
     if (position < 0) place = "in reset";
     else place = $sformatf("%s half tick %0d of period %0d", when, half, period);
     for (int i = 0; i < PHASES; i++)
       if (phases[i] !== expected(i))
         fail($sformatf("%s is %b %s, table gives %b", names[i], phases[i], place, expected(i)));
-    if (rng_known > 0 && rng !== rng_expected)
+    if (rng !== rng_expected)
       fail($sformatf("rng is %b %s, synchroniser gives %b", rng, place, rng_expected));
+
+    // VALID and OVER name the conversion whose sample is held
+    if (position >= 0) begin
+      sample_period = half >= rise[8] ? period : period - 1;
+      if (valid === 1'b1 && overloaded(sample_period))
+        fail($sformatf("VALID is high %s for the overloaded sample of period %0d", place, sample_period));
+      if (over === 1'b1 && !overloaded(sample_period))
+        fail($sformatf("OVER is high %s for the normal sample of period %0d", place, sample_period));
+    end
+    if (valid === 1'b1 && over === 1'b1) fail($sformatf("VALID and OVER are high together %s", place));
   endtask
 
   always @(clk) begin
@@ -184,14 +258,48 @@ module seq_tb;
     last = outputs;
   end
 
-  // Each output of a whole period rises and falls once, at its table ticks
+  // Edges of one output in a whole period, -1 where it has none
+  task automatic planned_edges(int phase, int in_period, output int rise_at, output int fall_at);
+    logic current, earlier;
+    current = overloaded(in_period);
+    earlier = overloaded(in_period - 1);
+    rise_at = rise[phase];
+    fall_at = fall[phase];
+    case (phase)
+      REE: begin
+        if (earlier) rise_at = -1;
+        if (current) fall_at = -1;
+      end
+      RE: if (current) fall_at = RE_OVERLOADED_FALL;
+      LS: if (current) begin
+        rise_at = -1;
+        fall_at = -1;
+      end
+      VALID: if (earlier) begin
+        rise_at = -1;
+        fall_at = -1;
+      end
+      OVER: if (!earlier) begin
+        rise_at = -1;
+        fall_at = -1;
+      end
+      default: ;
+    endcase
+  endtask
+
+  // Each output of a whole period rises and falls at most once, at its planned
+  // ticks
   task automatic check_period();
+    int rise_at, fall_at;
     if (period >= 2)
-      for (int i = 0; i < PHASES; i++)
-        if (rises[i] != 1 || falls[i] != 1 || rise_half[i] != rise[i] || fall_half[i] != fall[i])
-          fail($sformatf("%s in period %0d rose %0d times (last at %0.1f) and fell %0d times (last at %0.1f), table %0.1f and %0.1f",
+      for (int i = 0; i < PHASES; i++) begin
+        planned_edges(i, period - 1, rise_at, fall_at);
+        if (rises[i] != (rise_at >= 0) || falls[i] != (fall_at >= 0)
+            || rise_half[i] != rise_at || fall_half[i] != fall_at)
+          fail($sformatf("%s in period %0d rose %0d times (last at %0.1f) and fell %0d times (last at %0.1f), plan %0.1f and %0.1f",
                          names[i], period - 1, rises[i], rise_half[i] / 2.0, falls[i],
-                         fall_half[i] / 2.0, rise[i] / 2.0, fall[i] / 2.0));
+                         fall_half[i] / 2.0, rise_at / 2.0, fall_at / 2.0));
+      end
     for (int i = 0; i < PHASES; i++) begin
       rises[i] = 0;
       falls[i] = 0;
@@ -225,26 +333,38 @@ module seq_tb;
                      $realtime - 0.01 - low_since[other], names[other]));
   endtask
 
-  always @(posedge az) if (rst_n) check_gap(1, 3);
-  always @(posedge re) if (rst_n) check_gap(3, 1);
-  always @(posedge re) if (rst_n) check_gap(3, 5);
-  always @(posedge ls) if (rst_n) check_gap(5, 3);
-  always @(posedge tr) if (rst_n) check_gap(7, 8);
-  always @(posedge hd) if (rst_n) check_gap(8, 7);
+  always @(posedge az)  if (rst_n) check_gap(1, 3);
+  always @(posedge re)  if (rst_n) check_gap(3, 1);
+  always @(posedge re)  if (rst_n) check_gap(3, 5);
+  always @(posedge ls)  if (rst_n) check_gap(5, 3);
+  always @(posedge ree) if (rst_n) check_gap(2, 5);
+  always @(posedge ls)  if (rst_n) check_gap(5, 2);
+  always @(posedge tr)  if (rst_n) check_gap(7, 8);
+  always @(posedge hd)  if (rst_n) check_gap(8, 7);
+  always @(posedge tre) if (rst_n) check_gap(6, 8);
+  always @(posedge hd)  if (rst_n) check_gap(8, 6);
 
-  always @(clk) if (rst_n) begin
-    #1;
-    if (az && re && moved[3]) fail("az and re are high together");
+  // Every half tick, after the edge and before the next
+  task automatic check_pairs();
+    if (az && re && moved[RE]) fail("az and re are high together");
+    if (ree && ls) fail("ree and ls are high together");
     if (re && ls) fail("re and ls are high together");
     if (tr && hd) fail("tr and hd are high together");
+    if (tre && hd) fail("tre and hd are high together");
+  endtask
+
+  always @(clk) if (rst_n) begin
+    #1 check_pairs();
+    #(HALF - 2) if (rst_n) check_pairs();
   end
 
   // ------------------------------------------------------------------------------
-  // VALID
+  // VALID and OVER
   // ------------------------------------------------------------------------------
 
   realtime hd_rose = -1;
   int      valid_rises = 0;
+  int      over_rises = 0;
 
   always @(posedge hd) hd_rose = $realtime;
 
@@ -254,6 +374,14 @@ module seq_tb;
       fail($sformatf("VALID rose in period %0d after release", period));
     else if ($realtime - hd_rose != TICK)
       fail($sformatf("VALID rose %0.3f ns after hd", $realtime - hd_rose));
+  end
+
+  always @(posedge over) begin
+    over_rises++;
+    if (!rst_n || period < 1)
+      fail($sformatf("OVER rose in period %0d after release", period));
+    else if ($realtime - hd_rose != TICK)
+      fail($sformatf("OVER rose %0.3f ns after hd", $realtime - hd_rose));
   end
 
   // ------------------------------------------------------------------------------
@@ -271,28 +399,75 @@ module seq_tb;
   // Stimulus
   // ------------------------------------------------------------------------------
 
+  // Overloaded conversions of each release, requested from tick 5 of their
+  // period until the next request
+  function automatic logic plan(int in_epoch, int in_period);
+    case (in_epoch)
+      1: return in_period == 0 || (in_period >= 3 && in_period <= 5);
+      2: return in_period == 1;
+      3: return in_period == 2 || in_period == 3;
+      default: return 1'b0;
+    endcase
+  endfunction
+
+  always @(clk) if (position >= 0 && half == 10) overload_request = plan(epoch, period);
+
+  // Short pulses on OVL across each edge that acts on the decision after the
+  // strobe, none of which the sequencer may take
+  task automatic ovl_pulse(real at_tick);
+    logic kept;
+    #(at_tick * TICK);
+    kept = ovl;
+    ovl = !kept;
+    #(0.3 * TICK) ovl = kept;
+  endtask
+
+  task automatic ovl_glitches();
+    fork
+      ovl_pulse(18.85);
+      ovl_pulse(19.35);
+      ovl_pulse(19.85);
+      ovl_pulse(30.35);
+      ovl_pulse(31.35);
+    join
+  endtask
+
   initial begin
-    // power-up in reset, with RANGE moving while the logic is held
+    // power-up in reset, with RANGE and OVL moving while the logic is held
+    #0.5 rst_n = 1'b0;
     #(2.3 * TICK) range = 1'b1;
-    #(5.2 * TICK) range = 1'b0;
-    #(6.1 * TICK) range = 1'b1;
+    #(1.1 * TICK) ovl = 1'b1;
+    #(4.1 * TICK) range = 1'b0;
+    #(3.0 * TICK) ovl = 1'b0;
+    #(3.1 * TICK) ovl = 1'bx;
     #(4.4 * TICK) rst_n = 1'b1;
 
-    // range changes away from tick 0.5, and on both sides of the tick 31 sample
+    // an overload in the first period, then a normal one with glitches on
+    // OVL, range changes away from tick 0.5 and on both sides of the tick 31
+    // sample, and overloads in periods 3 to 5
     wait (period == 1);
-    #(10.3 * TICK) range = 1'b0;
+    fork
+      #(10.3 * TICK) range = 1'b0;
+      ovl_glitches();
+    join
     wait (period == 2);
     #(30.75 * TICK) range = 1'b1;
     wait (period == 3);
     #(31.25 * TICK) range = 1'b0;
 
-    // reset in the middle of the track phase
+    // glitches on OVL in an overloaded period
+    wait (period == 4);
+    ovl_glitches();
+
+    // reset in the middle of the track phase of an overloaded period, with
+    // OVL unknown until the first strobe after the release
     wait (period == 5);
     #(25.3 * TICK) rst_n = 1'b0;
-    #(4.6 * TICK) range = 1'b1;
+    #(1.0 * TICK) ovl = 1'bx;
+    #(3.6 * TICK) range = 1'b1;
     #(1.2 * TICK) rst_n = 1'b1;
 
-    // a reset pulse shorter than half a tick
+    // a reset pulse shorter than half a tick, after the overload of period 1
     wait (period == 2);
     #(12.6 * TICK) rst_n = 1'b0;
     #(0.2 * TICK) rst_n = 1'b1;
@@ -301,8 +476,10 @@ module seq_tb;
     #(3 * 32 * TICK);
 
     if (valid_rises < 6) fail($sformatf("VALID rose only %0d times", valid_rises));
+    if (over_rises < 5) fail($sformatf("OVER rose only %0d times", over_rises));
     if (rng_moves < 3) fail($sformatf("rng moved only %0d times", rng_moves));
-    $display("VALID rose %0d times and rng moved %0d times", valid_rises, rng_moves);
+    $display("VALID rose %0d times, OVER %0d times, st %0d times and rng moved %0d times",
+             valid_rises, over_rises, strobes, rng_moves);
     $display("sequence_failures = %0d", failures);
     $finish;
   end
