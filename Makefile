@@ -5,7 +5,7 @@
 SHELL   := bash
 PYTHON  ?= python3
 BUILD   := build
-CELLS   := bias ota_fd ctcore ctdrv shbuf shsw
+CELLS   := bias ota_fd ctcore ctdrv shbuf shsw ovd
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x \
