@@ -35,7 +35,7 @@ rrst  rsts  RST_N 1k
 * Channel and its loads
 * ------------------------------------------------------------------------------
 
-xdut  VDD 0 VEXC CLK RST_N RANGE PM S1 S2 OUTP OUTN VALID romer
+xdut  VDD 0 VEXC CLK RST_N RANGE PM S1 S2 OUTP OUTN VALID OVER romer
 cop   OUTP 0 2p
 con   OUTN 0 2p
 

@@ -1,10 +1,13 @@
 * ------------------------------------------------------------------------------
-* ca.spice  charge amplifier: OTA, charge-transfer core and drivers
+* ca.spice  charge amplifier: OTA, core, drivers and overload comparator
 * ------------------------------------------------------------------------------
 
 .subckt ca VDD VSS VEXC VCM S1 S2 PM VOUTP VOUTN AZI AZ REE RE X LS RNG NB PB NC PC
++ ST OVL
 xota  VDD VSS S1 S2 OP ON VCM NB PB NC PC ota_fd
 xctb  VDD VSS VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG ctblock
+xovd  VDD VSS OP ON ST NB OVL ovd
+xovw  VSS ST OVL ovd_routes
 .ends ca
 
 * ------------------------------------------------------------------------------
@@ -38,3 +41,10 @@ con   ON    VSS 10f
 coutp VOUTP VSS 10f
 coutn VOUTN VSS 10f
 .ends ca_routes
+
+* Schematic-only loads of the strobe and decision routes between ovd and the
+* sequencer
+.subckt ovd_routes VSS ST OVL
+cst   ST    VSS 10f
+covl  OVL   VSS 10f
+.ends ovd_routes

@@ -5,9 +5,11 @@
 .include ca.spice
 .include sh.spice
 
-.subckt romer VDD VSS VEXC CLK RST_N RANGE PM S1 S2 OUTP OUTN VALID
+.subckt romer VDD VSS VEXC CLK RST_N RANGE PM S1 S2 OUTP OUTN VALID OVER
 xbias VDD VSS NB PB NC PC VCM bias
-xca   VDD VSS VEXC VCM S1 S2 PM VOUTP VOUTN AZI AZ REE RE X LS RNG NB PB NC PC ca
+xca   VDD VSS VEXC VCM S1 S2 PM VOUTP VOUTN AZI AZ REE RE X LS RNG NB PB NC PC
++     ST OVL ca
 xsh   VDD VSS VCM VOUTP VOUTN OUTP OUTN TRE TR HD NB PB NC PC sh
-xseq  VDD VSS CLK RST_N RANGE AZI AZ REE RE X LS TRE TR HD VALID RNG seq
+xseq  VDD VSS CLK RST_N RANGE OVL AZI AZ REE RE X LS TRE TR HD VALID RNG ST OVER
++     seq
 .ends romer
