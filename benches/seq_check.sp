@@ -31,11 +31,17 @@ rrange range_src RANGE 50
 * estimated wire load
 crange RANGE 0 20f
 
+* No overload, so the phases keep their normal table
+vovl ovl_src 0 0
+rovl ovl_src OVL 50
+* estimated wire load
+covl OVL 0 20f
+
 * ------------------------------------------------------------------------------
 * Sequencer
 * ------------------------------------------------------------------------------
 
-xseq VDD 0 CLK RST_N RANGE AZI AZ REE RE X LS TRE TR HD VALID RNG seq
+xseq VDD 0 CLK RST_N RANGE OVL AZI AZ REE RE X LS TRE TR HD VALID RNG ST OVER seq
 vdd VDD 0 {vdd}
 
 * estimated wire loads of the phase lines
@@ -50,6 +56,8 @@ ctr    TR    0 50f
 chd    HD    0 50f
 cvalid VALID 0 50f
 crng   RNG   0 50f
+cst    ST    0 50f
+cover  OVER  0 50f
 
 * ------------------------------------------------------------------------------
 * Run
@@ -84,6 +92,8 @@ crng   RNG   0 50f
 .meas tran t_hd_r    when v(HD)={vdd/2}    rise=1 td=12.1u
 .meas tran t_valid_r when v(VALID)={vdd/2} rise=1 td=12.1u
 .meas tran t_valid_f when v(VALID)={vdd/2} fall=1 td=12.1u
+.meas tran t_st_r    when v(ST)={vdd/2}    rise=1 td=12.1u
+.meas tran t_st_f    when v(ST)={vdd/2}    fall=1 td=12.1u
 .meas tran t_rng_r   when v(RNG)={vdd/2}   rise=1
 .meas tran t_valid_1 when v(VALID)={vdd/2} rise=1
 
@@ -107,6 +117,8 @@ crng   RNG   0 50f
 .meas tran hd_rise_ns    param='(t_hd_r-t_start)*1e9'
 .meas tran valid_rise_ns param='(t_valid_r-t_start)*1e9'
 .meas tran valid_fall_ns param='(t_valid_f-t_start)*1e9'
+.meas tran st_rise_ns    param='(t_st_r-t_start)*1e9'
+.meas tran st_fall_ns    param='(t_st_f-t_start)*1e9'
 .meas tran rng_rise_ns   param='(t_rng_r-t_start)*1e9'
 .meas tran valid_first_us param='t_valid_1*1e6'
 

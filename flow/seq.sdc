@@ -19,9 +19,9 @@ set_load 0.05 [all_outputs]
 set_max_delay 10 -ignore_clock_latency -from [get_ports {rst_n range}]
 set_false_path -hold -from [get_ports {rst_n range}]
 
-# OVL comes from the overload comparator a few ns after st rises at a rising
-# edge, holds until the next strobe, and is taken by the falling edge half a
-# tick later. 20 ns covers the strobe's clock to output, the latch decision
+# OVL passes the overload comparator's latch a few ns after st rises on a
+# rising edge, keeps its level until the next strobe, and is taken by the
+# falling edge half a tick later. 20 ns covers st's clock to output, the latch
 # and the route.
 set_input_delay -max 20 -clock clk [get_ports ovl]
 set_input_delay -min 0  -clock clk [get_ports ovl]

@@ -157,8 +157,8 @@ module seq (
       if      (tick == 5'd0)  over <= primed & over_held;
       else if (tick == 5'd19) over <= 1'b0;
 
-      // The comparator decides a few ns after st rises at 18.0 and holds its
-      // decision until the next strobe
+      // OVL follows the comparator while st is high, from 18.0, and keeps its
+      // level until the next strobe
       if (tick == 5'd18) ovl_reg <= ovl;
 
       if (tick == 5'd31) over_held <= ovl_reg;
