@@ -478,8 +478,8 @@ module seq_tb;
     if (valid_rises < 6) fail($sformatf("VALID rose only %0d times", valid_rises));
     if (over_rises < 5) fail($sformatf("OVER rose only %0d times", over_rises));
     if (rng_moves < 3) fail($sformatf("rng moved only %0d times", rng_moves));
-    $display("VALID rose %0d times, OVER %0d times, st %0d times and rng moved %0d times",
-             valid_rises, over_rises, strobes, rng_moves);
+    $display("st rose %0d times with %0d overloads, VALID %0d times, OVER %0d times, and rng moved %0d times",
+             strobes, overloads, valid_rises, over_rises, rng_moves);
     $display("sequence_failures = %0d", failures);
     $finish;
   end
