@@ -93,14 +93,15 @@ C {lab_pin.sym} 1220 -570 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 -600 0 0 {name=l44 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1220 -600 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {1/8 NB unit, 1.6 uA at tt} 1310 -608 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -750 0 0 {name=Minp L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -750 0 0 {name=Minp L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -780 0 1 {name=l46 sig_type=std_logic lab=p_mirror}
 C {lab_pin.sym} 1020 -720 0 1 {name=l47 sig_type=std_logic lab=p_tail}
 C {lab_pin.sym} 980 -750 0 0 {name=l48 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 1020 -750 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {nfet_01v8, saturated up to 0.77 VDD
-at ss -40 C; WL 8 um2} 1110 -758 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -750 0 0 {name=Mthp L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+at ss -40 C; WL 4 um2 keeps the load
+on each OTA output near 25 fF} 1110 -758 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -750 0 0 {name=Mthp L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -780 0 1 {name=l50 sig_type=std_logic lab=p_first}
 C {lab_pin.sym} 1420 -720 0 1 {name=l51 sig_type=std_logic lab=p_tail}
 C {lab_pin.sym} 1380 -750 0 0 {name=l52 sig_type=std_logic lab=vth}
@@ -150,12 +151,12 @@ C {lab_pin.sym} 1220 270 0 1 {name=l78 sig_type=std_logic lab=n_tail}
 C {lab_pin.sym} 1220 330 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 300 0 0 {name=l80 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1220 300 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Minn L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Minn L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l82 sig_type=std_logic lab=n_mirror}
 C {lab_pin.sym} 1020 180 0 1 {name=l83 sig_type=std_logic lab=n_tail}
 C {lab_pin.sym} 980 150 0 0 {name=l84 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1020 150 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=Mthn L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=Mthn L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 1 {name=l86 sig_type=std_logic lab=n_first}
 C {lab_pin.sym} 1420 180 0 1 {name=l87 sig_type=std_logic lab=n_tail}
 C {lab_pin.sym} 1380 150 0 0 {name=l88 sig_type=std_logic lab=vth}
