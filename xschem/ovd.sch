@@ -112,7 +112,7 @@ C {lab_pin.sym} 1020 -870 0 1 {name=l55 sig_type=std_logic lab=p_mirror}
 C {lab_pin.sym} 980 -900 0 0 {name=l56 sig_type=std_logic lab=p_mirror}
 C {lab_pin.sym} 1020 -900 0 1 {name=l57 sig_type=std_logic lab=VDD}
 T {lvt mirror leaves the input pair 0.45 V
-at ss -40 C; offset sigma 2.7 mV in all} 1110 -908 0 0 0.2 0.2 {}
+at ss -40 C; offset sigma 3.5 mV in all} 1110 -908 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -900 0 0 {name=Mmop L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -930 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 -870 0 1 {name=l59 sig_type=std_logic lab=p_first}
