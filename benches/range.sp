@@ -30,15 +30,16 @@ xsen  PM S1 S2 DC sensor cpar=2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(outp) v(outn) v(dc) v(range) v(xdut.voutp) v(xdut.voutn) i(vcu)
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range) v(xdut.voutp) v(xdut.voutn) i(vcu)
 tran 10n 215u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
 let voutp = v(xdut.voutp)
 let voutn = v(xdut.voutn)
-wrdata wave.txt valid vod dc range voutp voutn
+wrdata wave.txt valid over vod dc range voutp voutn
 meas tran icu avg i(vcu) from=0.2u to=0.8u
 let cfu = -icu / 1e6
 echo "cf_unit $&cfu" > params.txt

@@ -10,9 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import samples as S
+from .post import PostError, read_params
 from .wave import WaveError, read_table
 
-TICK = 312.5e-9
+TICK = S.TICK
+PERIOD = S.PERIOD
 FULL_SCALE = {0: 25e-15, 1: 100e-15}
 RANGE_UNITS = {0: 1, 1: 4}
 COLUMNS = ("valid", "over", "vod", "dc", "range", "hd", "voutp", "voutn", "vop", "von")
@@ -31,7 +34,7 @@ CONVERSION_LENGTH = 32.0 * TICK
 OVERLOAD_FACTOR = 1.4
 
 
-class OverloadError(RuntimeError):
+class OverloadError(PostError):
     pass
 
 
@@ -49,41 +52,10 @@ class Conversion:
         return abs(self.dc) > FULL_SCALE[self.range]
 
 
-def rising_edges(time, signal, threshold):
-    above = signal > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-
 def value_at(time, signal, when):
     if when < time[0] or when > time[-1]:
         raise OverloadError(f"{when:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
     return float(np.interp(when, time, signal))
-
-
-def read_params(path):
-    path = Path(path)
-    if not path.is_file():
-        raise OverloadError(f"{path}: no such file")
-    params = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise OverloadError(f"{path}:{number}: expected 'name value'")
-        try:
-            params[fields[0]] = float(fields[1])
-        except ValueError:
-            raise OverloadError(f"{path}:{number}: {fields[1]} is not a number") from None
-    for name in ("cf_unit", "vexc"):
-        if name not in params:
-            raise OverloadError(f"{path}: no {name}")
-    if not 1e-15 < params["cf_unit"] < 1e-13:
-        raise OverloadError(f"{path}: cf_unit {params['cf_unit']} is not a unit capacitor")
-    return params
 
 
 def conversions(table, vdd):
@@ -92,7 +64,16 @@ def conversions(table, vdd):
     The first hold after the release takes the reset level, so it is skipped.
     """
     time = table["time"]
-    holds = rising_edges(time, table["hd"], vdd / 2)
+    edges = S.rising_edges(time, table["hd"], vdd / 2)
+    if len(edges) == 0:
+        raise OverloadError("hd never closes in the run")
+
+    # hd stays closed through an overloaded conversion, so the holds are the
+    # period grid from its first closing, and every closing must lie on it
+    holds = edges[0] + PERIOD * np.arange(int((time[-1] - edges[0]) / PERIOD) + 1)
+    slips = np.abs((edges - edges[0]) / PERIOD - np.round((edges - edges[0]) / PERIOD)) * PERIOD
+    if np.any(slips > 5e-9):
+        raise OverloadError("hd closes off the period grid")
     if len(holds) < 2:
         raise OverloadError(f"{len(holds)} holds in the run, expected a conversion after the first")
     found = []
@@ -137,14 +118,6 @@ def flag_errors(held):
     return errors
 
 
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = list(values)
-    if not values:
-        raise OverloadError("nothing to choose the worst from")
-    return max(values, key=abs)
-
-
 def recovery_errors(held, vexc, cf_unit):
     """Error of the first normal sample after each overload, in % of VEXC dC/Cf."""
     errors = []
@@ -178,7 +151,7 @@ def figures_from(table, vdd, vexc, cf_unit):
         "rail_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn", "vop", "von")),
         "vout_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn")),
         "vo_margin_mv": 1e3 * rail_margin(table, held, vdd, ("vop", "von")),
-        "first_err_pct": worst(recovery),
+        "first_err_pct": S.worst(recovery),
         "flag_errors": flag_errors(held),
         "conversions": len(held),
         "overloads": sum(c.overloaded for c in held),
@@ -201,7 +174,7 @@ def main(argv=None):
         if vdd is None:
             raise OverloadError("SIGNOFF_VDD is not set")
         result = figures(args.folder, float(vdd))
-    except (OverloadError, WaveError, ValueError) as error:
+    except (PostError, S.SampleError, WaveError, ValueError) as error:
         print(f"overload: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -132,6 +132,8 @@ def after_toggle(held, first, count):
         raise PostError(f"run ends before sample {count} after the change at {held[first].time:.4g} s")
     if any(s.range != run[0].range or s.dc != run[0].dc for s in run):
         raise PostError(f"range or dC moves within {count} samples of the change at {held[first].time:.4g} s")
+    if any(s.over for s in run):
+        raise PostError(f"a sample within {count} of the change at {held[first].time:.4g} s is flagged OVER")
     if run[0].dc == 0 or abs(run[0].dc) > S.RANGE_FS[run[0].range]:
         raise PostError(f"dC of {run[0].dc * 1e15:.4g} fF after the change is not inside the full scale")
     return run
@@ -139,7 +141,7 @@ def after_toggle(held, first, count):
 
 def range_toggle(folder, vdd, count=8, settled=9):
     params = read_params(Path(folder) / "params.txt")
-    table = wave(folder, extra=("voutp", "voutn"))
+    table = wave(folder, extra=("voutp", "voutn", "over"))
     held = S.held_samples(table, vdd)
     changes = toggles(held)
     if len(changes) != 2:

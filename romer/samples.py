@@ -33,6 +33,7 @@ class Sample:
     vod: float
     dc: float
     range: int
+    over: bool = False
 
 
 def rising_edges(time, signal, threshold):
@@ -62,16 +63,19 @@ def steady(time, signal, start, end, tolerance):
 def held_samples(wave, vdd):
     """Every held sample, with the dC and range of the conversion it holds.
 
-    wave needs time, valid, vod, dc (in fF) and range (the RANGE pin).
+    wave needs time, valid, vod, dc (in fF) and range (the RANGE pin). With an
+    over column, the samples of overloaded conversions, flagged by OVER in
+    place of VALID, are held too and marked over.
     """
     time = wave["time"]
-    edges = rising_edges(time, wave["valid"], vdd / 2)
+    flagged = wave["valid"] if "over" not in wave else np.maximum(wave["valid"], wave["over"])
+    edges = rising_edges(time, flagged, vdd / 2)
     samples = []
     for edge in edges:
         taken = edge + SAMPLE_DELAY
         if taken > time[-1]:
             break
-        if value_at(time, wave["valid"], taken)[0] < vdd / 2:
+        if value_at(time, flagged, taken)[0] < vdd / 2:
             raise SampleError(f"VALID low at the sample time {taken:.4g} s")
 
         start, end = edge - CONVERSION_START, edge - CONVERSION_END
@@ -83,7 +87,8 @@ def held_samples(wave, vdd):
         dc = value_at(time, wave["dc"], start)[0] * 1e-15
         level = int(value_at(time, wave["range"], edge - RANGE_HOLD)[0] > vdd / 2)
         vod = value_at(time, wave["vod"], taken)[0]
-        samples.append(Sample(edge, vod, dc, level))
+        over = "over" in wave and value_at(time, wave["over"], taken)[0] > vdd / 2
+        samples.append(Sample(edge, vod, dc, level, bool(over)))
     if not samples:
         raise SampleError("no held sample in the run")
     return samples

@@ -91,7 +91,9 @@ module seq (
       st_body  <= 1'b0;
       primed   <= 1'b0;
     end else begin
-      if      (tick_next == 5'd21) tr <= 1'b1;
+      // An overloaded period does not track, so the hold capacitors never take
+      // the clipped estimate and OUT keeps the last sample, flagged by OVER
+      if      (tick_next == 5'd21) tr <= !ovl_reg;
       else if (tick_next == 5'd31) tr <= 1'b0;
 
       if      (tick_next == 5'd1)  azi_body <= azi_lead;
@@ -115,7 +117,7 @@ module seq (
       else if (tick_next == 5'd31) ls_body <= 1'b0;
 
       if      (tick_next == 5'd0)  hd_body <= hd_lead;
-      else if (tick_next == 5'd20) hd_body <= 1'b0;
+      else if (tick_next == 5'd20) hd_body <= ovl_reg;
 
       if      (tick_next == 5'd18) st_body <= 1'b1;
       else if (tick_next == 5'd19) st_body <= 1'b0;
@@ -148,7 +150,7 @@ module seq (
       if      (tick == 5'd0)  az <= 1'b1;
       else if (tick == 5'd4)  az <= 1'b0;
 
-      if      (tick == 5'd20) tre <= 1'b1;
+      if      (tick == 5'd20) tre <= !ovl_reg;
       else if (tick == 5'd30) tre <= 1'b0;
 
       if      (tick == 5'd0)  valid <= primed & !over_held;

@@ -38,10 +38,11 @@ module seq_tb;
     names[12] = "rng";
   end
 
-  localparam int REE = 2, RE = 3, LS = 5, VALID = 9, OVER = 11;
+  localparam int REE = 2, RE = 3, LS = 5, TRE = 6, TR = 7, HD = 8, VALID = 9, OVER = 11;
 
   // An overloaded period keeps ree and re closed to its end and has no level
-  // shift. re then falls with ls's usual fall.
+  // shift. re then falls with ls's usual fall. It does not track either, so
+  // hd stays closed through it and tre and tr stay open.
   localparam int RE_OVERLOADED_FALL = 63;
 
   // The release edge of the synchroniser counts as tick 30 of a period -1
@@ -175,6 +176,9 @@ module seq_tb;
       REE:   return tabled(phase, at) || (current && at >= fall[REE]) || (earlier && at < rise[REE]);
       RE:    return current ? at >= rise[RE] && at < RE_OVERLOADED_FALL : tabled(phase, at);
       LS:    return !current && tabled(phase, at);
+      TRE:   return !current && tabled(phase, at);
+      TR:    return !current && tabled(phase, at);
+      HD:    return current || tabled(phase, at);
       VALID: return !earlier && tabled(phase, at);
       OVER:  return earlier && tabled(phase, at);
       default: return tabled(phase, at);
@@ -271,7 +275,7 @@ module seq_tb;
         if (current) fall_at = -1;
       end
       RE: if (current) fall_at = RE_OVERLOADED_FALL;
-      LS: if (current) begin
+      LS, TRE, TR, HD: if (current) begin
         rise_at = -1;
         fall_at = -1;
       end
@@ -380,7 +384,10 @@ module seq_tb;
     over_rises++;
     if (!rst_n || period < 1)
       fail($sformatf("OVER rose in period %0d after release", period));
-    else if ($realtime - hd_rose != TICK)
+    // hd stays closed through overloaded periods, so it may have risen whole
+    // periods earlier
+    else if (hd !== 1'b1 || $realtime - hd_rose < TICK
+             || $rtoi($realtime - hd_rose - TICK) % $rtoi(32 * TICK) != 0)
       fail($sformatf("OVER rose %0.3f ns after hd", $realtime - hd_rose));
   end
 

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from romer import overload as O
+from romer import post
+from romer import samples as S
 from romer.wave import WaveError
 
 VDD = 1.8
@@ -108,6 +110,30 @@ def test_flags_of_every_conversion_swapped():
     assert O.flag_errors(held) == len(SCHEDULE)
 
 
+def test_hd_held_through_overloads():
+    # hd stays closed through an overloaded conversion and does not rise at
+    # its end, so the conversions come from the period grid
+    table = conversion_table(SCHEDULE)
+    tick = (table["time"] - START) / TICK
+    period = np.floor(tick / 32).astype(int)
+    for k, value in enumerate(SCHEDULE):
+        if abs(value) > 25:
+            table["hd"][period == k] = VDD
+    held = O.conversions(table, VDD)
+    assert [round(c.dc * 1e15) for c in held] == SCHEDULE
+    assert O.flag_errors(held) == 0
+
+
+def test_hd_off_the_grid_fails():
+    table = conversion_table(SCHEDULE)
+    tick = (table["time"] - START) / TICK
+    period = np.floor(tick / 32).astype(int)
+    phase = tick - 32 * period
+    table["hd"][(period == 3) & (phase >= 25) & (phase < 31.5)] = VDD
+    with pytest.raises(O.OverloadError, match="grid"):
+        O.conversions(table, VDD)
+
+
 def test_flags_read_in_the_own_slot():
     # Flags one period late belong to the next conversion and must not count
     table = conversion_table(SCHEDULE)
@@ -127,39 +153,39 @@ def test_recovery_error_known():
     held = O.conversions(conversion_table(SCHEDULE, gains=gains), VDD)
     errors = O.recovery_errors(held, VEXC, CF)
     assert errors == pytest.approx([1.2, -1.5, 0.4], abs=1e-6)
-    assert O.worst(errors) == pytest.approx(-1.5, abs=1e-6)
+    assert S.worst(errors) == pytest.approx(-1.5, abs=1e-6)
 
 
 def test_recovery_worst_in_both_orders():
     gains = [1.0, 1.0, 0.985, 1.0, 1.012, 1.0, 1.0]
     held = O.conversions(conversion_table(SCHEDULE, gains=gains), VDD)
-    assert O.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(-1.5, abs=1e-6)
+    assert S.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(-1.5, abs=1e-6)
     gains = [1.0, 1.0, 1.015, 1.0, 0.988, 1.0, 1.0]
     held = O.conversions(conversion_table(SCHEDULE, gains=gains), VDD)
-    assert O.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(1.5, abs=1e-6)
+    assert S.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(1.5, abs=1e-6)
 
 
 def test_recovery_sees_factor_of_two_and_sign():
     gains = [1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0]
     held = O.conversions(conversion_table(SCHEDULE, gains=gains), VDD)
-    assert O.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(100.0, abs=1e-6)
+    assert S.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(100.0, abs=1e-6)
     gains = [1.0, 1.0, 1.0, 1.0, -1.0, 1.0, 1.0]
     held = O.conversions(conversion_table(SCHEDULE, gains=gains), VDD)
-    assert O.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(-200.0, abs=1e-6)
+    assert S.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(-200.0, abs=1e-6)
 
 
 def test_recovery_against_the_unit_capacitor():
     held = O.conversions(conversion_table(SCHEDULE), VDD)
-    assert O.worst(O.recovery_errors(held, VEXC, 2 * CF)) == pytest.approx(100.0, abs=1e-6)
+    assert S.worst(O.recovery_errors(held, VEXC, 2 * CF)) == pytest.approx(100.0, abs=1e-6)
 
 
 def test_sample_taken_at_its_own_time():
     # The held value is garbage from tick 19.5 of the slot on; a sample taken
     # one tick late reads it
     held = O.conversions(conversion_table(SCHEDULE, wrong_after=19.5), VDD)
-    assert O.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(0.0, abs=1e-6)
+    assert S.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(0.0, abs=1e-6)
     held = O.conversions(conversion_table(SCHEDULE, wrong_after=18.0), VDD)
-    assert abs(O.worst(O.recovery_errors(held, VEXC, CF))) > 100
+    assert abs(S.worst(O.recovery_errors(held, VEXC, CF))) > 100
 
 
 def test_hold_taken_at_the_rising_edge():
@@ -222,17 +248,17 @@ def test_whole_run_from_files(tmp_path):
 def test_missing_params(tmp_path):
     write_run(tmp_path, conversion_table(SCHEDULE))
     (tmp_path / "params.txt").unlink()
-    with pytest.raises(O.OverloadError):
+    with pytest.raises(post.PostError):
         O.figures(tmp_path, VDD)
 
 
 def test_garbled_params(tmp_path):
     write_run(tmp_path, conversion_table(SCHEDULE))
     (tmp_path / "params.txt").write_text("cf_unit 2.8e-14\nvexc zero\n")
-    with pytest.raises(O.OverloadError):
+    with pytest.raises(post.PostError):
         O.figures(tmp_path, VDD)
     (tmp_path / "params.txt").write_text("cf_unit 2.8e-10\nvexc 0.9\n")
-    with pytest.raises(O.OverloadError):
+    with pytest.raises(post.PostError):
         O.figures(tmp_path, VDD)
 
 

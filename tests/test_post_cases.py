@@ -65,6 +65,34 @@ def test_range_toggle_sees_a_stuck_output(tmp_path):
     assert figures["err8_pct"] > 50
 
 
+def test_range_toggle_holds_the_overload_under_over(tmp_path):
+    from romer import samples as S
+    table = post.wave(CASES / "range_up", extra=("over",))
+    held = S.held_samples(table, VDD)
+    assert [s.over for s in held[:3]] == [True, True, False]
+    assert [s.range for s in held[:3]] == [0, 0, 1]
+
+
+def test_range_toggle_rejects_an_over_flag_after_the_change(tmp_path):
+    folder = copy_case("range_up", tmp_path)
+    path = folder / "wave.txt"
+    lines = path.read_text().splitlines()
+    names = lines[1].split()
+    valid, over = names.index("valid"), names.index("over")
+
+    # the fifth slot after the up change carries OVER in place of VALID
+    rows = [lines[0], lines[1]]
+    start, stop = 3e-6 + 7 * 32 * 312.5e-9, 3e-6 + 8 * 32 * 312.5e-9
+    for line in lines[2:]:
+        fields = line.split()
+        if start <= float(fields[0]) < stop:
+            fields[over], fields[valid] = fields[valid], "0"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(post.PostError, match="OVER"):
+        post.range_toggle(folder, VDD)
+
+
 def test_range_toggle_uses_the_measured_unit(tmp_path):
     folder = copy_case("range_up", tmp_path)
     (folder / "params.txt").write_text(f"cf_unit {2 * CF}\nvexc {VEXC}\n")

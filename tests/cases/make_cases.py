@@ -71,14 +71,17 @@ def period(k, phase=0.0):
     return START + k * PERIOD + phase * TICK
 
 
-def channel(schedule, outputs):
+def channel(schedule, outputs, overloaded=()):
     """valid, vod, dc and range for conversions of (dC in fF, range), one a
     period. Conversion k is held in period k + 1, and its output stands from
-    the start of that period to the start of the next."""
+    the start of that period to the start of the next. The conversions listed
+    in overloaded are flagged by an over signal in place of VALID."""
     count = len(schedule)
     valid = []
+    over = []
     for k in range(1, count + 1):
-        valid += [(period(k, 0.5), VDD), (period(k, 19.5), 0.0)]
+        flag = over if k - 1 in overloaded else valid
+        flag += [(period(k, 0.5), VDD), (period(k, 19.5), 0.0)]
     dc = [(period(k, 2), schedule[k][0]) for k in range(1, count)]
     level = [(period(k - 1, 20), schedule[k][1] * VDD) for k in range(1, count)]
     vod = [(period(k + 1), outputs[k]) for k in range(count)]
@@ -88,6 +91,8 @@ def channel(schedule, outputs):
         "dc": Step(schedule[0][0], dc),
         "range": Step(schedule[0][1] * VDD, level),
     }
+    if overloaded:
+        signals["over"] = Step(0.0, over)
     return signals, period(count, 25)
 
 
@@ -109,7 +114,7 @@ def range_case(name, up_error, down_error, top_margin, bottom_margin):
     outputs = [1.75, 1.75]
     outputs += [ideal(20, 1) + up_error * 2 ** (7 - j) for j in range(9)]
     outputs += [ideal(20, 0) + down_error * 2 ** (7 - j) for j in range(9)]
-    signals, end = channel(schedule, outputs)
+    signals, end = channel(schedule, outputs, overloaded=(0, 1))
 
     # an excursion before the first conversion, during the supply ramp,
     # lies outside the judged window
