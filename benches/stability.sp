@@ -16,6 +16,7 @@ stability: loop gains of the charge amplifier, its boosters, the VCM buffer and 
 .subckt frozen VDD VEXC azi=0 az=0 ree=0 re=0 x=0 ls=0 tre=0 tr=0 hd=0 cpar=2p
 xbias VDD 0 NB PB NC PC VCM bias
 xota  VDD 0 S1 S2 OP ON VCM NB PB NC PC ota_fd
+xovd  VDD 0 OP ON 0 NB OVL ovd
 vinjp OPL OP  dc 0 ac 0
 vinjn ONL ON  dc 0 ac 0
 iinjp 0   OPL dc 0 ac 0

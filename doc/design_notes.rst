@@ -235,6 +235,14 @@ With the default trtol a 0.3 ns step across a clock edge flipped a kit flop's
 master latch, and rng and VALID moved on the wrong ticks. A tighter run was
 correct. The gate-level deck sets trtol=1 with a 10 ns maximum step.
 
+6.4 Testbench reset never ran
+-----------------------------
+
+The first reset test left rng unknown at power-up. An Icarus declaration
+initialiser of 0 on RST_N fires no falling edge, so the asynchronous resets
+never ran. The testbench now starts RST_N unknown and drives it low at
+0.5 ns.
+
 7. Benches
 ==========
 
@@ -262,3 +270,112 @@ Each ac analysis of the stability bench repeated a gmin-stepped operating
 point, and a run took 6 minutes at tt. A 1e13 Ohm rshunt lets the operating
 point converge directly, and a run takes about 4 minutes.
 
+7.4 Start-up figure blind to a dead reference
+---------------------------------------------
+
+The start-up bench timed settling against the run's own final current and
+clamped a negative figure to zero. With the start-up device tied off the
+reference sat at about 2 pA, the dead current was its own final value, and
+the row read met. Settling now also needs the current inside its design
+range of 4 to 24 uA, and the final currents are rows of their own. Timed
+from VDD at 95%, the fast ramp read -0.03 us at ss_cold and -0.17 us at
+ff_hot, and the slow ramp -4 to -11 us, because the reference tracks the
+ramp. The fast ramp is now timed from its start, which is always positive
+and includes the 1 us ramp (1.17 us at ss_hot, startup bench, schematic).
+
+7.5 Range figure blind to a clipped output
+------------------------------------------
+
+The range figure compared the eighth sample after a toggle with the ninth,
+and after the up toggle dC was 100 fF, exactly full scale, so a clipped or
+range-blind output read 0% FS. dC is now 20 fF after each toggle, and the
+eighth sample is judged against VEXC dC/Cf. Once overloaded conversions were
+flagged by OVER in place of VALID, the range figure found only one range
+change, so the held samples now include those flagged by OVER, and the rail
+margin is taken from the start of the first of them.
+
+8. Overload comparator
+======================
+
+8.1 Dynamic latch kicked its threshold
+--------------------------------------
+
+A StrongARM latch on each OTA output kicked the 1 pF threshold node by about
+60 mV at ff_hot, which moved the trip point by up to -97 mV, and its decision
+near the threshold changed with the simulator's time step (26 to 36 mV below
+VTH at ss_cold with a 1 ns step, and the channel benches run with 10 ns). A
+resistive preamplifier removed the kick but left trip errors of -31 to
++17 mV. Each comparison is now a continuous two-stage comparator, followed by
+a latch that is transparent while ST is high. It costs about 5 uA with the
+ladder at tt.
+
+8.2 Comparator pair in triode
+-----------------------------
+
+The trip point was 170 mV low at ss_cold, then 14 mV low. The pfet_01v8
+mirror dropped 1.26 V, which left the input pair 4 mV, then 27 mV, of drain
+to source voltage. The mirror is now lvt, W16/L2, and the pair keeps 0.45 V.
+
+8.3 Comparator load on the OTA outputs
+--------------------------------------
+
+With W4/L2 input devices, about 50 fF on each OTA output cost the sample
+phase 2.1 degrees. The inputs are W2/L2, and the stability bench now carries
+the comparator on OP and ON.
+
+8.4 Clipped sample dumped onto vout
+-----------------------------------
+
+The overload bench first missed its rail row at ss_cold by 5.2 mV. In the
+second of two overloaded periods the held sample was the clipped estimate,
+and the buffer could not reach it, so its input left VCM. hd opened at 20.0
+with the C_H bottom plate floating, tre closed at 20.5 and pulled the buffer
+input back to VCM, which pushed the bottom plate to -0.41 V, and tr closed at
+21.0 and dumped it onto vout, which the saturated OTA held at 55 mV. An
+overloaded period no longer tracks: hd stays closed through it and tre and
+tr stay open, so OUT keeps the last normal sample while OVER is high.
+
+9. Layout of the charge-transfer core
+=====================================
+
+Each note below comes from drawing layout/ctcore.tcl and checking it with
+``make layout`` (DRC in both decks and LVS through signoff) and the core
+bench on the extraction.
+
+9.1 Generated devices missing from the GDS
+------------------------------------------
+
+A device cell made by the kit's generator and saved apart was left out of
+the top cell's GDS. The script now gives each generated cell its file path
+and writes every cell.
+
+9.2 Guard-ring and contact rules
+--------------------------------
+
+The generator's guard rings drew mcon errors at their corners when both the
+outer side and the channel side carried metal1, so only the channel side
+does. Magic refused a via4 on a capm contact across the cell hierarchy, so a
+metal4 stub carries the via4 beside the plate.
+
+9.3 Core bench common mode
+--------------------------
+
+The first core bench read -7.5% in the low range, -5% of it on the schematic
+too, because with no reset state the input common mode sat at 0.45 V. The
+bench holds the sequencer's reset state until its first period.
+
+9.4 Unequal sense-node couplings
+--------------------------------
+
+The C_R taps first coupled 0.28 fF more to one sense node than the other,
+about 9 mV of offset. The drive's route now runs clear of the S2 strips, C_R
+sits 8 um above the S2 bar, and both top taps are drawn alike. The azi gate
+connectors crossed the S2 track and are now in the middle. The C_CLS exits
+ran under the S2 via stack and the S2 riser crossed the VOUTP track, so the
+sense nodes take the lowest track and the exits drop between columns.
+
+9.5 Area
+--------
+
+The first complete core took 18,800 um2. The C_CLS arrays moved under the
+switch rows, and the core takes 13,400 um2.

@@ -82,6 +82,7 @@ def deck(phase, header, netlist, root):
         "cexc  VEXC 0   100p",
         "xbias VDD 0 NB PB NC PC VCM bias",
         "xota  VDD 0 S1 S2 OP ON VCM NB PB NC PC ota_fd",
+        "xovd  VDD 0 OP ON 0 NB OVL ovd",
         "xctb  VDD 0 VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG ctblock",
         "xsw   VDD 0 VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TRE TR HD shsw",
         "xshw  0 VOUTP VOUTN TOPP TOPN OUTP OUTN sh_routes",
