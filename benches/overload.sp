@@ -14,13 +14,14 @@ overload: whole channel through overloads of both signs in the low range
 
 * Low range throughout, full scale 25 fF. Conversions 0 to 2 hold +100 fF,
 * 3 and 4 hold -25 fF, 5 to 7 hold -100 fF, 8 and 9 hold +25 fF, 10 holds
-* +35 fF, just above the comparator's threshold at every corner, and 11 holds
-* -25 fF. dC moves at tick 2 of its period.
+* +50 fF, above the comparator's threshold at every corner (at most 1.6 times
+* full scale with its offset), and 11 holds -25 fF. dC moves at tick 2 of its
+* period.
 vdc   DC    0 pwl(0 100 {tp(3)+2*tick} 100 {tp(3)+2*tick+1n} -25
 +                 {tp(5)+2*tick} -25 {tp(5)+2*tick+1n} -100
 +                 {tp(8)+2*tick} -100 {tp(8)+2*tick+1n} 25
-+                 {tp(10)+2*tick} 25 {tp(10)+2*tick+1n} 35
-+                 {tp(11)+2*tick} 35 {tp(11)+2*tick+1n} -25)
++                 {tp(10)+2*tick} 25 {tp(10)+2*tick+1n} 50
++                 {tp(11)+2*tick} 50 {tp(11)+2*tick+1n} -25)
 vrng  rngs  0 0
 rrng  rngs  RANGE 1k
 

@@ -266,3 +266,121 @@ or run named in the last column.
      - offset bench (30 mismatch samples); the sample-phase margin at 2 and
        6 pF in the stability bench; the storage bench (row storage) holds the
        output change per mV of input offset in series with one OTA input
+
+5. Overload change
+==================
+
+The overload change (a window comparator on the OTA outputs, and a sequencer
+that keeps vout on vo through an overloaded period) was reviewed twice from
+the specification and the plan with the change alone: first as proposed,
+then as built. Figures in the failing cases are the reviews' hand
+calculations. The comparator was built as a continuous comparator with a
+transparent latch instead of a dynamic latch (design note 8.1), its input is
+constrained against the rising edge that launches the strobe, and an
+overloaded period holds instead of tracking (design note 8.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - With VTH at 0.34 VDD above VCM, an input near twice full scale at ss
+       -40 C 1.62 V is judged from a compressed estimate, is not flagged,
+       and the level shift drives vout to 1.69 V and -0.07 V.
+     - row missed (rails)
+     - VTH lowered into the OTA's swing; it is now 9/11 of VDD, 0.52 V above
+       VCM at 1.62 V (see 26), with a 3 sigma offset of about 12 mV
+     - ovd bench (rows ovd_fs_margin, ovd_offset_pos, ovd_offset_neg);
+       overload and range benches (rows overload_rails, range_rails)
+   * - 21
+     - Inputs between the buffer's swing and VTH are converted normally, so
+       their samples clip in the sample-and-hold with VALID high (26 to 34
+       fF at ss -40 C 1.62 V as first proposed).
+     - corrupted sample flagged valid (input beyond full scale)
+     - none: VTH cannot move closer to full scale, because the full-scale
+       estimate at cap low and 1.62 V is 0.47 V a side (see 26). Inputs from
+       full scale up to about 1.5 times it at ss, 1.4 at tt and 1.3 at ff
+       are converted without a flag and may clip.
+     - ovd bench prints the threshold and the full-scale estimate at each
+       corner; left open as a limit of the range
+   * - 22
+     - A threshold that is a fixed fraction of VDD reaches the overload
+       estimate at 1.8 and 1.98 V.
+     - risk (rails at 1.8 and 1.98 V)
+     - the overload estimate is measured at every corner against VTH
+     - overload bench at every corner (100 fF reaches 0.84 V a side at ff
+       against VTH 0.63 V)
+   * - 23
+     - ree's decision at 19.0 would need the ovl bit captured at that same
+       edge, so an overload followed by a normal period could close ree and
+       ls together.
+     - corrupted sample flagged valid
+     - st from 18.0 to 18.5 and one register ovl_reg loaded at 18.5, used by
+       ree, re, ls, tre, tr and hd
+     - tb/seq_tb.sv (row sequence_bench): non-overlap pairs at every half
+       tick through every order of normal and overloaded periods
+   * - 24
+     - VALID and OVER decoded from the decision of the current period switch
+       half a tick early, over a held sample of the period before.
+     - corrupted sample flagged valid
+     - over_held loaded from ovl_reg when hd closes at 31.5, and VALID and
+       OVER decoded from it; reset clears both
+     - tb/seq_tb.sv checks VALID and OVER against the held sample's own
+       period; tb/seq_reset_tb.sv with OVL unknown until the first strobe
+   * - 25
+     - The hold capacitors carry the clipped overload sample into the next
+       period. Built as first proposed, the second of two overloaded periods
+       pushed the C_H bottom plate to -0.41 V and dumped it onto vout, 5 mV
+       below VSS at ss_cold.
+     - row missed (overload_rails)
+     - an overloaded period does not track: hd stays closed and tre and tr
+       stay open, so OUT keeps the last normal sample while OVER is high
+     - overload bench at every corner (+100 fF, then -25 fF, -100 fF and
+       +25 fF; rows overload_rails, overload_recovery, overload_flags)
+   * - 26
+     - VTH tracks VDD but full scale does not. At the crossing of ss -40 C
+       1.62 V with R and C low, the full-scale estimate (0.473 V a side) is
+       above VTH at 0.27 VDD (0.436 V), so the ends of the transfer are
+       flagged OVER.
+     - row missed at a crossing
+     - VTH at 9/11 of VDD (0.32 VDD above VCM)
+     - ovd bench at the crossings (make crossings): full-scale margin 42 mV
+       there, and 157 to 174 mV at the signoff corners
+   * - 27
+     - dC that moves from below full scale at the strobe to an overload
+       before tr opens (about 7 fF/us, for example a 100 fF ring near
+       13 kHz) saturates vo in the level shift, drives vout past both rails
+       and is held with VALID high.
+     - risk (input moving within a period)
+     - none in this change: the sensor is sampled once a period and the
+       bench sensor holds dC from tick 2; a second check late in the level
+       shift is left open
+     - not covered; recorded here
+   * - 28
+     - An overload in the first period after reset would let C_H take the
+       clipped estimate, since reset leaves tre and tr closed.
+     - none as built
+     - no change: the release edge counts as tick 30, so tre and tr open and
+       hd closes before the first period
+     - tb/seq_tb.sv checks the edges after the release
+   * - 29
+     - A reset of range_sync and rng would contradict rng following RANGE
+       during reset, and could run the first period in the wrong range.
+     - none as built
+     - no change: range_sync is cleared by RST_N itself and fills in the two
+       clocks before the release, and rng takes it at 0.5 of the first
+       period, before az opens
+     - tb/seq_tb.sv holds RANGE high through reset and checks rng at every
+       half tick
+   * - 30
+     - The OVER port was described as marking a held overloaded sample,
+       while the held sample is the last normal one.
+     - cosmetic
+     - OVER is described as flagging a slot whose conversion was
+       overloaded, with OUTP - OUTN repeating the last normal sample
+     - README port table

@@ -31,7 +31,7 @@ CONVERSION_LENGTH = 32.0 * TICK
 
 # Inputs between full scale and this multiple of it may be flagged either
 # way, so the bench holds none there
-OVERLOAD_FACTOR = 1.4
+OVERLOAD_FACTOR = 1.6
 
 
 class OverloadError(PostError):

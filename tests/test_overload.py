@@ -64,7 +64,7 @@ def conversion_table(schedule, flags=None, gains=None, step=20e-9, wrong_after=N
     }
 
 
-SCHEDULE = [100, 100, -25, -100, 25, 35, -25]
+SCHEDULE = [100, 100, -25, -100, 25, 50, -25]
 
 
 def write_run(folder, table, cf=CF, vexc=VEXC):

@@ -18,7 +18,7 @@ C {ipin.sym} -800 -1040 0 0 {name=p5 lab=ST}
 C {ipin.sym} -800 -1000 0 0 {name=p6 lab=NB}
 C {opin.sym} -800 -960 0 0 {name=p7 lab=OVL}
 T {The CMFB holds (OP + ON)/2 at VCM, so OVL is high when OP
-or ON is above VTH, which sits 0.27 VDD above VCM. The
+or ON is above VTH, which sits 0.32 VDD above VCM. The
 comparators run continuously and the latch is transparent
 while ST is high, so no regenerative decision rests on the
 strobe edge and nothing switches on OP or VTH.} -900 -850 0 0 0.2 0.2 {}
@@ -29,18 +29,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 -1200 0 0 {name=Rth1 L=140 model=res_hig
 C {lab_pin.sym} 0 -1230 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -1170 0 1 {name=l2 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} -20 -1200 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {13 equal units of 140 kOhm, VTH at 10/13 VDD,
-0.44 V above VCM at 1.62 V and 0.53 V at 1.98 V; 1 uA} 40 -1208 0 0 0.2 0.2 {}
+T {11 equal units of 140 kOhm, VTH at 9/11 VDD, 0.52 V above
+VCM at 1.62 V and 0.63 V at 1.98 V, so the full-scale estimate
+with cap low (0.47 V) stays below it at 1.62 V; 1.2 uA at 1.8 V} 40 -1208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -1100 0 0 {name=Rth2 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1130 0 1 {name=l4 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 0 -1070 0 1 {name=l5 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 0 -1070 0 1 {name=l5 sig_type=std_logic lab=vth}
 C {lab_pin.sym} -20 -1100 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -1000 0 0 {name=Rth3 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -1030 0 1 {name=l7 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 0 -970 0 1 {name=l8 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 0 -1030 0 1 {name=l7 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 0 -970 0 1 {name=l8 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} -20 -1000 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -900 0 0 {name=Rth4 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -930 0 1 {name=l10 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 0 -930 0 1 {name=l10 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 0 -870 0 1 {name=l11 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} -20 -900 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -800 0 0 {name=Rth5 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -69,16 +70,8 @@ C {lab_pin.sym} 0 -270 0 1 {name=l29 sig_type=std_logic lab=tap10}
 C {lab_pin.sym} -20 -300 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=Rth11 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l31 sig_type=std_logic lab=tap10}
-C {lab_pin.sym} 0 -170 0 1 {name=l32 sig_type=std_logic lab=tap11}
+C {lab_pin.sym} 0 -170 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -200 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=Rth12 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -130 0 1 {name=l34 sig_type=std_logic lab=tap11}
-C {lab_pin.sym} 0 -70 0 1 {name=l35 sig_type=std_logic lab=tap12}
-C {lab_pin.sym} -20 -100 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=Rth13 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l37 sig_type=std_logic lab=tap12}
-C {lab_pin.sym} 0 30 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -900 0 0 {name=Cth model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -930 0 1 {name=l40 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 500 -870 0 1 {name=l41 sig_type=std_logic lab=VSS}
