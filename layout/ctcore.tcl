@@ -34,8 +34,7 @@ set pair_half    1.3
 set col_pitch    2.6
 set part_gap     3.3
 
-# Bank pitches keep a unit's capm 1.34 um from any other unit's metal3, and
-# leave room above each unit for the via4 of its top plate
+# Bank pitches keep a unit's capm 1.34 um from any other unit's metal3
 set cf_pitch_x   [expr {$cf_size + 3.0}]
 set cf_pitch_y   [expr {$cf_size + 2.4}]
 set cr_pitch_x   [expr {$cr_size + 3.0}]
@@ -99,8 +98,8 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-proc via4 {x y} {
-    square metal4 $x $y 0.8
+proc via4 {x y {pad 0.8}} {
+    square metal4 $x $y $pad
     square metal5 $x $y 0.8
     square via4 $x $y 0.59
 }
@@ -193,9 +192,8 @@ proc mos_shape {cell} {
 }
 
 # Magic counts the metal4 over a capm contact as wiring to the bottom plate,
-# though the capm shields it: 1.44 fF on a lone 3.6 um unit. The sense-node
-# units therefore take one minimum contact in their middle, which with its
-# tap leaves about 0.5 fF.
+# though the capm shields it: 1.44 fF on a lone 3.6 um unit. The C_R units
+# therefore take one minimum contact in their middle.
 proc cap_cell {size {small 0}} {
     set options {}
     if {$small} {
@@ -212,6 +210,26 @@ proc cap_shape {cell} {
         top [bounds [dict get $shapes mimcapcontact]] \
         strip [bounds [dict get $shapes via3]] \
         m4 [bounds [dict get $shapes metal4]]]
+}
+
+# The Cf units are painted here, so that the top-plate contact can sit at the
+# capm's top edge. Magic counts any metal4 over the bottom plate as coupling
+# to it, capm or not, and a contact in the middle would leave 1.8 um of
+# sense-node metal4 over the plate. The plate keeps the minimum margin on top,
+# and a wider one below for the taps.
+set cf_half   [expr {$cf_size / 2.0}]
+set cf_top_y  [expr {$cf_half - 0.24}]
+set cf_tap_y  [expr {-$cf_half - 0.26}]
+set cf_plate  [list [expr {-$cf_half - 0.2}] [expr {$cf_tap_y - 0.2}] \
+                    [expr {$cf_half + 0.2}]  [expr {$cf_half + 0.14}]]
+
+proc cf_unit {x y} {
+    global cf_half cf_top_y cf_plate
+    lassign $cf_plate x0 y0 x1 y1
+    rect metal3 [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+    square mimcap $x $y $cf_half
+    square mimcc  $x [expr {$y + $cf_top_y}] 0.16
+    square metal4 $x [expr {$y + $cf_top_y}] 0.17
 }
 
 # ------------------------------------------------------------------------------
@@ -345,19 +363,17 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set nsvt sky130_fd_pr__nfet_01v8
 
-foreach size [list $cf_size $cr_size $cls_size] name {cf cr cls} small {1 1 0} {
+foreach size [list $cr_size $cls_size] name {cr cls} small {1 0} {
     set cell($name) [cap_cell $size $small]
     set cap($name) [cap_shape $cell($name)]
 }
 
-# Bottom-plate taps sit between the capm and the generator's via3 column
-lassign [dict get $cap(cf) capm] - - cf_capm_x1 -
-lassign [dict get $cap(cf) strip] cf_strip_x0 - - -
-set tap_active [expr {$cf_capm_x1 + 0.38}]
-set tap_dummy  [expr {$tap_active + 0.5}]
-if {$tap_dummy + 0.24 > $cf_strip_x0} {
-    error "no room for two bottom-plate taps beside the via3 column"
-}
+# Bottom-plate taps sit in the plate's lower margin, the switched unit's in
+# the middle and a dummy's beside it. A dummy joins its plates further out,
+# clear of the via4 that the unit below it takes.
+set tap_active 0.0
+set tap_dummy  0.5
+set tie_dummy  1.2
 
 # ------------------------------------------------------------------------------
 # Columns of the switch rows
@@ -485,8 +501,7 @@ set track_y(pgate) [expr {$y_pb + $tall_p + 0.6 + $track_half}]
 set y_pg_top  [expr {[track_at pgate [expr {$n_pgate - 1}]] + $track_half}]
 set y_jog     [expr {$y_pg_top + 0.7}]
 
-lassign [dict get $cap(cf) plate] - cf_plate_y0 - cf_plate_y1
-lassign [dict get $cap(cf) m4] - - - cf_m4_y1
+lassign $cf_plate - cf_plate_y0 - cf_plate_y1
 proc uy {r} { return [expr {$::y_arr0 + $r * $::cf_pitch_y}] }
 set y_arr0 [expr {$y_jog + 0.6 - $cf_plate_y0}]
 
@@ -577,25 +592,26 @@ connector [expr {[gap 5] + 0.5}] ngate azi_bar pgate azi_bar
 # Cf bank
 # ------------------------------------------------------------------------------
 
-lassign [dict get $cap(cf) top] cf_top_x0 - cf_top_x1 -
-lassign [dict get $cap(cf) strip] cf_strip_x0 - cf_strip_x1 -
-set cf_top_x [expr {($cf_top_x0 + $cf_top_x1) / 2.0}]
-
 # Units of the middle row are the bank. The ring around it is dummies with
-# both plates on VSS, which the match drops as shorted.
+# both plates on VSS, which the match drops as shorted. Each dummy joins its
+# plates through a via3 in its lower margin, and the ring runs along the
+# dummies' top-plate contacts.
 for {set r 0} {$r < 3} {incr r} {
     for {set a 0} {$a < 10} {incr a} {
-        place cf_${a}_$r $cell(cf) [ux $a] [uy $r]
+        set x [ux $a]
+        set y [uy $r]
+        cf_unit $x $y
         if {$r == 1 && $a > 0 && $a < 9} continue
-        rect metal4 [expr {[ux $a] + $cf_top_x}] [expr {[uy $r] - 0.5}] \
-                    [expr {[ux $a] + $cf_strip_x1 + 0.08}] [expr {[uy $r] + 0.5}]
+        hwire metal4 [expr {$y + $cf_top_y}] [expr {$x - 0.17}] [expr {$x + $tie_dummy + 0.165}] 0.17
+        vwire metal4 [expr {$x + $tie_dummy}] [expr {$y + $cf_tap_y}] [expr {$y + $cf_top_y}] 0.165
+        via3 [expr {$x + $tie_dummy}] [expr {$y + $cf_tap_y}]
     }
 }
 foreach r {0 2} {
-    hwire metal4 [uy $r] [expr {[ux 0] + $cf_top_x}] [expr {[ux 9] + $cf_strip_x1 + 0.08}] 0.5
+    hwire metal4 [expr {[uy $r] + $cf_top_y}] [expr {[ux 0] - 0.17}] [expr {[ux 9] + $tie_dummy + 0.165}] 0.17
 }
 foreach a {0 9} {
-    vwire metal4 [expr {[ux $a] + $cf_top_x}] [uy 0] [uy 2] 0.5
+    vwire metal4 [expr {[ux $a] + $tie_dummy}] [expr {[uy 0] + $cf_tap_y}] [expr {[uy 2] + $cf_top_y}] 0.165
 }
 
 # Bottom plates straight down into the channel, between each pair of switches
@@ -603,16 +619,16 @@ foreach unit $bank c {0 1 2 3 4 5 6 7} {
     lassign $unit side net
     set x [pc $c]
     set y [track_at chan $chan_track($net)]
-    via2 $x [uy 1]
-    vwire metal2 $x [uy 1] $y 0.115
+    via2 $x [expr {[uy 1] + $cf_tap_y}]
+    vwire metal2 $x [expr {[uy 1] + $cf_tap_y}] $y 0.115
     via2 $x $y
     on_track chan $chan_track($net) $net $x
 }
 
 # The dummy ring reaches the VSS rail from the dummy below the fifth unit
 set x_dummy [expr {[ux 5] + $tap_dummy}]
-via2 $x_dummy [uy 0]
-vwire metal2 $x_dummy [uy 0] $y_jog 0.115
+via2 $x_dummy [expr {[uy 0] + $cf_tap_y}]
+vwire metal2 $x_dummy [expr {[uy 0] + $cf_tap_y}] $y_jog 0.115
 hwire metal2 $y_jog [expr {$x_dummy - 0.115}] [expr {[gap 4] + 0.115}] 0.115
 vwire metal2 [gap 4] $y_jog $y_rail_n 0.115
 via1 [gap 4] $y_rail_n
@@ -623,22 +639,22 @@ via1 [gap 4] $y_rail_n
 
 # Top plates rise on metal5. The S1 units stop on a metal4 bar, which the S2
 # strips cross on their way to the metal5 bar above it.
-set yb1 [expr {[uy 2] + $cf_m4_y1 + 1.4}]
+set yb1 [expr {[uy 2] + $cf_plate_y1 + 1.4}]
 set yb2 [expr {$yb1 + 3.2}]
 set x_s2 [expr {$x_left - 5.0}]
 set x_s1 [expr {$x_right + 5.0}]
 
-# A via4 may not sit on the capm contact of the unit's cell, so each top
-# plate leaves on a narrow metal4 stub and rises past its own plate first.
-lassign [dict get $cap(cf) top] - - - cf_top_y1
-set dy_via4 [expr {$cf_plate_y1 + 1.05}]
+# Each top plate leaves its own plate on a minimum metal4 stub and crosses
+# the gap between the rows. Its via4 sits on the dummy above, as high as the
+# dummy's tie allows, since Magic's fringe capacitance reaches 8 um.
+set y_via4 [expr {[uy 2] + 0.4}]
 set s1_x {}
 set s2_x {}
 foreach unit $bank c {0 1 2 3 4 5 6 7} {
-    set x [expr {[ux [expr {$c + 1}]] + $cf_top_x}]
-    set y [expr {[uy 1] + $dy_via4}]
-    vwire metal4 $x [expr {[uy 1] + $cf_top_y1 - 0.1}] $y 0.165
-    via4 $x $y
+    set x [ux [expr {$c + 1}]]
+    set y $y_via4
+    vwire metal4 $x [expr {[uy 1] + $cf_top_y}] $y 0.15
+    via4 $x $y 0.59
     if {[lindex $unit 0] eq "P"} {
         vwire metal5 $x $y $yb2 0.8
         lappend s2_x $x
@@ -693,21 +709,19 @@ foreach i {0 3} a {2 7} {
                 [expr {[cr_x $i] + $cr_strip_x1 + 0.08}] [expr {$y_cr + 0.5}]
     vwire metal2 $x $y_turn $y_cr 0.115
     hwire metal2 $y_turn [expr {min($x, $x_to) - 0.115}] [expr {max($x, $x_to) + 0.115}] 0.115
-    vwire metal2 $x_to [uy 2] $y_turn 0.115
-    via2 $x_to [uy 2]
+    vwire metal2 $x_to [expr {[uy 2] + $cf_tap_y}] $y_turn 0.115
+    via2 $x_to [expr {[uy 2] + $cf_tap_y}]
 }
 
-# Bottom plates join and drop past the fixed N unit, clear of the sense-node
-# strips, then step over to the gap between the drives
+# Bottom plates join and drop between the fixed units, midway between their
+# sense-node risers, to the gap between the drives
 set x_cr1 [expr {[cr_x 1] + $cr_tap}]
 set x_cr2 [expr {[cr_x 2] + $cr_tap}]
-set x_drop [expr {[ux 3] + 3.3}]
+set x_drop [gap 2]
 hwire metal2 $y_cr [expr {min($x_drop, $x_cr1) - 0.115}] [expr {max($x_drop, $x_cr2) + 0.115}] 0.115
-vwire metal2 $x_drop $y_jog $y_cr 0.115
-hwire metal2 $y_jog [expr {min([gap 2], $x_drop) - 0.115}] [expr {max([gap 2], $x_drop) + 0.115}] 0.115
-vwire metal2 [gap 2] [track_at chan $chan_track(cr_drive)] $y_jog 0.115
-via2 [gap 2] [track_at chan $chan_track(cr_drive)]
-on_track chan $chan_track(cr_drive) cr_drive [gap 2]
+vwire metal2 $x_drop [track_at chan $chan_track(cr_drive)] $y_cr 0.115
+via2 $x_drop [track_at chan $chan_track(cr_drive)]
+on_track chan $chan_track(cr_drive) cr_drive $x_drop
 
 # Both top plates leave downward on the same narrow metal4 stub, so that each
 # sees the same part of its own bottom plate. S1 passes under the S2 bar.
