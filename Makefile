@@ -53,7 +53,7 @@ mc: build
 
 # Each block's shortest bench at the crossings, outside CI; logs in build/crossings
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
-CROSSED   := startup ota ctcore_switch core sh_check shbuf_loop ovd
+CROSSED   := startup ota ctcore_switch core sh_check shbuf_loop ovd transfer
 
 crossings: build
 	@mkdir -p $(BUILD)/crossings

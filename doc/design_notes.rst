@@ -379,3 +379,26 @@ sense nodes take the lowest track and the exits drop between columns.
 
 The first complete core took 18,800 um2. The C_CLS arrays moved under the
 switch rows, and the core takes 13,400 um2.
+
+9.6 Sense-node coupling in the Cf bank
+--------------------------------------
+
+The first drawn core lowered the sensitivity by about 2% in both ranges
+(core bench, extracted: -2.34% low range at ff_hot, and -1.91% in the whole
+channel's transfer at tt). Its extraction put 0.54 to 0.59 fF between each
+sense node and the bottom plate of each of its Cf units, in parallel with
+the 28.1 fF unit, and 0.056 fF to units of the other side. Extractions of
+lone units and small banks showed where it came from. Magic counts metal4
+over the bottom plate's metal3 as coupling even where the capm lies between,
+so the generator's default top contact alone gave 1.44 fF on a lone unit
+and a minimum contact in the middle 0.086 fF. The metal4 stub from that
+contact out to the plate's edge added 0.24 fF, the via4 beside the plate
+about 0.1 fF, and the generator's via3 column, which brings the bottom plate
+up to metal4, coupled to the stubs of its own unit and of the next one. The
+Cf units are now painted by the script: one minimum top contact at the
+middle of the capm's top edge, a short stub across the minimum margin to a
+via4 on the dummy above, the sense nodes on metal5, and bottom-plate taps in
+the lower margin leaving on metal2. Each unit now couples 0.13 fF, the same
+on both sides within 0.002 fF, with no cross terms. The core bench gives
+-0.99% (ss_cold) to -0.51% (ss_hot) in the low range, and the range figure
+at ss_cold is 0.147% FS, down from 0.96% FS.
