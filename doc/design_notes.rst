@@ -402,3 +402,64 @@ the lower margin leaving on metal2. Each unit now couples 0.13 fF, the same
 on both sides within 0.002 fF, with no cross terms. The core bench gives
 -0.99% (ss_cold) to -0.51% (ss_hot) in the low range, and the range figure
 at ss_cold is 0.147% FS, down from 0.96% FS.
+
+10. Crossings
+=============
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, outside CI, by ``make crossings``
+(benches/crossings.toml): ss, -40 C, 1.62 V with R and C typical (ss_cold_low)
+and with R and C low (ss_cold_rc_low), and ff, 105 C with R and C typical at
+1.62 V (ff_hot_low) and with R and C high at 1.98 V (ff_hot_rc_high). The
+core is the extraction of the drawn layout and every other cell is its
+schematic. The bias, OTA and sample-and-hold runs were made before the
+overload comparator and the bank's redrawing, which change none of those
+cells. The whole channel's staircase was also run at ss_cold_rc_low, where
+the full-scale estimate comes nearest the overload threshold. The figures are
+given below, in the crossings' order ss_cold_low, ff_hot_low,
+ss_cold_rc_low and ff_hot_rc_high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 46
+
+   * - Block
+     - Bench and figure
+     - Result
+   * - bias
+     - startup: settle_us, iref_ua
+     - 0.93, 1.03, 0.93 and 0.92 us; 9.9, 12.5, 12.2 and 11.1 uA
+   * - ota_fd
+     - ota: gain_vcm_db, gain_end_db, tail_vds
+     - 80.0, 79.1, 80.3 and 80.5 dB; 78.6, 68.8, 78.1 and 79.7 dB; 0.22,
+       0.34, 0.21 and 0.51 V
+   * - ctcore, ctdrv
+     - ctcore_switch: azi at VCM, az at VCM, worst skew
+     - 5.1, 1.2, 5.1 and 0.65 kOhm; 1.6, 0.45, 1.6 and 0.26 kOhm; 272, 164,
+       272 and 133 ps, all on the rng driver, whose switches move only while
+       az resets Cf (the others stay within 22 ps)
+   * - ctcore
+     - core: sens_err_pct
+     - -0.61, -0.62, -0.70 and -0.51%
+   * - shbuf, shsw
+     - sh_check: gain_min_db, hold_err_mv, settle_ns
+     - 67.8, 60.6, 67.8 and 75.1 dB; 0.13, 0.09, 0.11 and 0.08 mV; 360,
+       238, 304 and 255 ns
+   * - shbuf
+     - shbuf_loop: worst phase margin
+     - 77.8, 77.7, 76.9 and 78.7 degrees
+   * - ovd
+     - ovd: fs_margin_mv, trip_error_mv, latch_errors
+     - 115, 116, 42 and 289 mV; within 0.17 mV; 0
+   * - channel
+     - transfer at ss_cold_rc_low
+     - sens_err_low -0.65%, inl_low 0.20% FS, sens_err_high -0.60%,
+       inl_high 0.08% FS
+
+Every block works at every crossing. The one miss found there, the overload
+threshold below the full-scale estimate at ss_cold_rc_low (-37 mV with VTH
+at 0.27 VDD above VCM), was mended by the threshold at 9/11 of VDD (design
+review, case 26) and is held by the ovd row ovd_fs_margin at the signoff
+corners. The inner auto-zero nfet reads as a negative resistance at VCM +
+0.42 V at ss -40 C, because it is off there; it only ever passes VCM plus a
+few mV.
