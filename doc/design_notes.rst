@@ -459,7 +459,9 @@ ss_cold_rc_low and ff_hot_rc_high.
 Every block works at every crossing. The one miss found there, the overload
 threshold below the full-scale estimate at ss_cold_rc_low (-37 mV with VTH
 at 0.27 VDD above VCM), was mended by the threshold at 9/11 of VDD (design
-review, case 26) and is held by the ovd row ovd_fs_margin at the signoff
-corners. The inner auto-zero nfet reads as a negative resistance at VCM +
+review, case 26), and the case is kept as row ovd_fs_margin_low_supply: the
+ovd bench at ff_hot with VDD at 1.62 V, where cap low meets the lowest
+supply (42.4 mV, schematic, ``signoff sim ... ovd --corner ff_hot --at
+vdd=1.62``). The inner auto-zero nfet reads as a negative resistance at VCM +
 0.42 V at ss -40 C, because it is off there; it only ever passes VCM plus a
 few mV.

@@ -350,7 +350,9 @@ overloaded period holds instead of tracking (design note 8.4).
      - row missed at a crossing
      - VTH at 9/11 of VDD (0.32 VDD above VCM)
      - ovd bench at the crossings (make crossings): full-scale margin 42 mV
-       there, and 157 to 174 mV at the signoff corners
+       there, and 157 to 174 mV at the signoff corners; row
+       ovd_fs_margin_low_supply holds the ovd bench at ff_hot with VDD at
+       1.62 V
    * - 27
      - dC that moves from below full scale at the strobe to an overload
        before tr opens (about 7 fF/us, for example a 100 fF ring near
