@@ -2,12 +2,14 @@
 # core.py  sensitivity error of the core bench from its table
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import cli
+from . import samples as S
+from .wave import WaveError, read_table
 
 TICK = 312.5e-9
 PERIOD = 32 * TICK
@@ -55,32 +57,10 @@ def read_params(path):
 
 def read_wave(path):
     """time, vod, dc (fF) and rng columns of a wrdata table."""
-    path = Path(path)
-    if not path.is_file():
-        raise CoreError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise CoreError(f"{path}: fewer than two rows")
-    header = lines[0].split()
-    names = ("time", "vod", "dc", "rng")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise CoreError(f"{path}: no column {' '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise CoreError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise CoreError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CoreError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    wave = read_table(path, ("vod", "dc", "rng"))
+    if np.any(np.diff(wave["time"]) <= 0):
         raise CoreError(f"{path}: time does not rise")
-    return {name: data[:, header.index(name)] for name in names}
+    return wave
 
 
 def at(wave, name, when):
@@ -118,20 +98,12 @@ def sens_error_pct(wave, params, name, vdd):
     return 100 * (slope / ideal - 1)
 
 
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = list(values)
-    if not values:
-        raise CoreError("nothing to choose the worst from")
-    return max(values, key=abs)
-
-
 def figures(folder, vdd):
     params = read_params(Path(folder) / "params.txt")
     wave = read_wave(Path(folder) / "wave.txt")
     errors = {name: sens_error_pct(wave, params, name, vdd) for name in RANGES}
     return {
-        "sens_err_pct": worst(errors.values()),
+        "sens_err_pct": S.worst(errors.values()),
         "sens_err_low_pct": errors["low"],
         "sens_err_high_pct": errors["high"],
         "cf_unit_ff": params["cf_unit"] * 1e15,
@@ -139,21 +111,8 @@ def figures(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        print("core: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(args.folder, float(vdd))
-    except CoreError as error:
-        print(f"core: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    args = cli.arguments("figures of the core bench", argv)
+    return cli.report("core", lambda: figures(args.folder, cli.supply()), (CoreError, WaveError))
 
 
 if __name__ == "__main__":

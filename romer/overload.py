@@ -2,14 +2,13 @@
 # overload.py  figures of the overload bench from its table
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import cli
 from . import samples as S
 from .post import PostError, read_params
 from .wave import WaveError, read_table
@@ -166,20 +165,9 @@ def figures(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the overload bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise OverloadError("SIGNOFF_VDD is not set")
-        result = figures(args.folder, float(vdd))
-    except (PostError, S.SampleError, WaveError, ValueError) as error:
-        print(f"overload: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    args = cli.arguments("figures of the overload bench", argv)
+    return cli.report("overload", lambda: figures(args.folder, cli.supply()),
+                      (PostError, S.SampleError, WaveError))
 
 
 if __name__ == "__main__":

@@ -2,13 +2,12 @@
 # post.py  figures of the channel benches from their tables
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import cli
 from . import samples as S
 from .wave import WaveError, read_table
 
@@ -40,13 +39,6 @@ def read_params(path):
     if not 1e-15 < params["cf_unit"] < 1e-13:
         raise PostError(f"{path}: cf_unit {params['cf_unit']} is not a unit capacitor")
     return params
-
-
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise PostError("SIGNOFF_VDD is not set")
-    return float(value)
 
 
 def wave(folder, name="wave.txt", extra=()):
@@ -173,28 +165,55 @@ def range_toggle(folder, vdd, count=8, settled=9):
     }
 
 
+# A channel whose full-scale sample is further off than this is not converting,
+# and its offset change would mean nothing
+ALIVE_PCT = 10.0
+
+
+def held_pair(folder, name, params, vdd):
+    """Last held sample at dC = 0 and the full-scale sample of one run."""
+    held = S.held_samples(wave(folder, name), vdd)
+    zero = [s for s in held if s.dc == 0 and s.range == 0]
+    full = [s for s in held if s.dc > 0 and s.range == 0]
+    if not zero or not full:
+        raise PostError(f"{name}: needs samples at dC = 0 and at full scale in the low range")
+    ideal = full[-1].dc * S.ideal_slope(params["vexc"], params["cf_unit"], 0)
+    error = 100 * (full[-1].vod - ideal) / ideal
+    if abs(error) > ALIVE_PCT:
+        raise PostError(f"{name}: full-scale sample {error:+.3g}% off, the channel is not converting")
+    return zero[-1].vod, error
+
+
+def storage(folder, vdd):
+    params = read_params(Path(folder) / "params.txt")
+    if "vos_mv" not in params or params["vos_mv"] == 0:
+        raise PostError("params.txt gives no non-zero vos_mv")
+    vos = params["vos_mv"]
+    base, base_error = held_pair(folder, "wave_0mv.txt", params, vdd)
+    shifted, shifted_error = held_pair(folder, f"wave_{vos:g}mv.txt", params, vdd)
+    return {
+        "vos_gain": 1e3 * (shifted - base) / vos,
+        "vod_0_mv": 1e3 * base,
+        "vod_shift_mv": 1e3 * shifted,
+        "fs_err_pct": S.worst([base_error, shifted_error]),
+    }
+
+
 BENCHES = {
     "channel": channel,
     "transfer": transfer,
     "parasitic": parasitic,
     "offset": offset,
     "range": range_toggle,
+    "storage": storage,
 }
 
 
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of a channel bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        figures = BENCHES[args.bench](args.folder, supply())
-    except (PostError, WaveError, S.SampleError) as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    args = cli.arguments("figures of a channel bench", argv, BENCHES)
+    return cli.report(args.bench, lambda: BENCHES[args.bench](args.folder, cli.supply()),
+                      (PostError, WaveError, S.SampleError))
 
 
 if __name__ == "__main__":

@@ -2,11 +2,10 @@
 # stability.py  phase margins from the stability bench tables
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
+from . import cli
 from .loop import LoopError, blackman_gain, follower_gain, loop_gain, phase_margin
 from .wave import WaveError, read_table
 
@@ -78,17 +77,8 @@ def margins(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="phase margins of the stability bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        figures = margins(args.folder)
-    except (LoopError, WaveError, OSError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    args = cli.arguments("phase margins of the stability bench", argv)
+    return cli.report("stability", lambda: margins(args.folder), (LoopError, WaveError, OSError), "{:.5g}")
 
 
 if __name__ == "__main__":

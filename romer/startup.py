@@ -2,13 +2,12 @@
 # startup.py  reference current and settling after supply ramps
 # ------------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import cli
 from .wave import WaveError, read_table
 
 # The beta multiplier gives I = 1/(8 k' R^2) with K = 4 and W/L = 4, 10 uA at
@@ -88,22 +87,15 @@ def figures(folder):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the start-up bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        result = figures(args.folder)
-    except (StartupError, WaveError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+def judged(folder):
+    """The figures, with both final currents under the one judged name."""
+    result = figures(folder)
+    return list(result.items()) + [("iref_ua", result["iref_fast_ua"]), ("iref_ua", result["iref_slow_ua"])]
 
-    # both final currents are judged under one name
-    print(f"iref_ua = {result['iref_fast_ua']:.6g}")
-    print(f"iref_ua = {result['iref_slow_ua']:.6g}")
-    return 0
+
+def main(argv=None):
+    args = cli.arguments("figures of the start-up bench", argv)
+    return cli.report("startup", lambda: judged(args.folder), (StartupError, WaveError))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from romer import core
+from romer.wave import WaveError
 
 TICK = core.TICK
 PERIOD = core.PERIOD
@@ -118,19 +119,15 @@ def test_the_sample_tick_precedes_the_hold():
 # Worst of both ranges
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("values, expected", [
-    ((-2.0, 1.5), -2.0),
-    ((1.5, -2.0), -2.0),
-    ((2.0, -1.5), 2.0),
-    ((-1.5, 2.0), 2.0),
+@pytest.mark.parametrize("low, high, expected", [
+    (0.98, 1.015, -2.0),
+    (1.015, 0.98, -2.0),
+    (1.02, 0.985, 2.0),
+    (0.985, 1.02, 2.0),
 ])
-def test_worst_keeps_sign_in_either_order(values, expected):
-    assert core.worst(values) == expected
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(core.CoreError):
-        core.worst([])
+def test_worst_range_in_either_order(tmp_path, low, high, expected):
+    values = core.figures(build(tmp_path, gain_low=low, gain_high=high), VDD)
+    assert values["sens_err_pct"] == pytest.approx(expected, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -140,7 +137,7 @@ def test_worst_of_nothing_fails():
 def test_missing_table_fails(tmp_path):
     folder = build(tmp_path)
     (folder / "wave.txt").unlink()
-    with pytest.raises(core.CoreError):
+    with pytest.raises(WaveError):
         core.figures(folder, VDD)
 
 
@@ -170,7 +167,7 @@ def test_garbled_table_fails(tmp_path):
     lines = (folder / "wave.txt").read_text().splitlines()
     lines[100] = lines[100].replace(lines[100].split()[1], "nan")
     (folder / "wave.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(core.CoreError):
+    with pytest.raises(WaveError):
         core.figures(folder, VDD)
 
 
@@ -179,7 +176,7 @@ def test_short_row_fails(tmp_path):
     lines = (folder / "wave.txt").read_text().splitlines()
     lines[50] = " ".join(lines[50].split()[:3])
     (folder / "wave.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(core.CoreError):
+    with pytest.raises(WaveError):
         core.figures(folder, VDD)
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from romer import post, storage
+from romer import post
 from romer import samples as S
 from romer.wave import WaveError
 
@@ -37,7 +37,7 @@ def test_gain_known(tmp_path):
     write_params(tmp_path)
     write_run(tmp_path, "wave_0mv.txt", offset=0.2e-3)
     write_run(tmp_path, "wave_5mv.txt", offset=1.7e-3)
-    figures = storage.storage(tmp_path, VDD)
+    figures = post.storage(tmp_path, VDD)
     assert figures["vos_gain"] == pytest.approx(0.3, abs=1e-6)
     assert figures["vod_0_mv"] == pytest.approx(0.2, abs=1e-6)
 
@@ -46,24 +46,24 @@ def test_sign_and_input_step_are_kept(tmp_path):
     write_params(tmp_path, vos="-2.5")
     write_run(tmp_path, "wave_0mv.txt")
     write_run(tmp_path, "wave_-2.5mv.txt", offset=1.5e-3)
-    assert storage.storage(tmp_path, VDD)["vos_gain"] == pytest.approx(-0.6, abs=1e-6)
+    assert post.storage(tmp_path, VDD)["vos_gain"] == pytest.approx(-0.6, abs=1e-6)
 
 
 def test_last_zero_sample_is_used(tmp_path):
     write_params(tmp_path)
     write_run(tmp_path, "wave_0mv.txt")
     write_run(tmp_path, "wave_5mv.txt", offset=1e-3, first_offset=0.1)
-    assert storage.storage(tmp_path, VDD)["vos_gain"] == pytest.approx(0.2, abs=1e-6)
+    assert post.storage(tmp_path, VDD)["vos_gain"] == pytest.approx(0.2, abs=1e-6)
 
 
 def test_worst_full_scale_error_either_run(tmp_path):
     write_params(tmp_path)
     write_run(tmp_path, "wave_0mv.txt", gain=1.01)
     write_run(tmp_path, "wave_5mv.txt", gain=0.97)
-    assert storage.storage(tmp_path, VDD)["fs_err_pct"] == pytest.approx(-3.0, abs=1e-3)
+    assert post.storage(tmp_path, VDD)["fs_err_pct"] == pytest.approx(-3.0, abs=1e-3)
     write_run(tmp_path, "wave_0mv.txt", gain=0.97)
     write_run(tmp_path, "wave_5mv.txt", gain=1.01)
-    assert storage.storage(tmp_path, VDD)["fs_err_pct"] == pytest.approx(-3.0, abs=1e-3)
+    assert post.storage(tmp_path, VDD)["fs_err_pct"] == pytest.approx(-3.0, abs=1e-3)
 
 
 def test_dead_channel_fails(tmp_path):
@@ -71,18 +71,18 @@ def test_dead_channel_fails(tmp_path):
     write_run(tmp_path, "wave_0mv.txt", gain=0.0)
     write_run(tmp_path, "wave_5mv.txt", gain=0.0)
     with pytest.raises(post.PostError):
-        storage.storage(tmp_path, VDD)
+        post.storage(tmp_path, VDD)
 
 
 def test_missing_input_step_fails(tmp_path):
     write_params(tmp_path, vos=None)
     write_run(tmp_path, "wave_0mv.txt")
     with pytest.raises(post.PostError):
-        storage.storage(tmp_path, VDD)
+        post.storage(tmp_path, VDD)
 
 
 def test_missing_run_fails(tmp_path):
     write_params(tmp_path)
     write_run(tmp_path, "wave_0mv.txt")
     with pytest.raises(WaveError):
-        storage.storage(tmp_path, VDD)
+        post.storage(tmp_path, VDD)
