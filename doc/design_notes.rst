@@ -7,14 +7,18 @@ romer-sense design notes
 ============================
 
 Each note gives a failure met while the channel was built, its cause and its
-fix. Every figure comes from the schematic, run by ``signoff sim`` at the
-corner named, except where a note names the first whole signoff run (the
-``make test`` of commit c180573 in the work tree). Section 1 uses the
-channel, transfer, parasitic and stability benches. Sections 2 to 5 use each block's own bench (bias start-up and
-operating point, benches/ota_fd_op.sp and ota_fd_loop.sp with the bias
-stand-in, benches/ctcore_switch.sp and a functional run around a stand-in
-amplifier, benches/sh_check.sp and shbuf_loop.sp), and section 6 the
-sequencer decks and testbenches.
+fix. Every figure comes from a ``signoff sim`` run at the corner named, on
+the schematic, except where a note names a whole signoff run or the drawn
+core. The first whole signoff run is the ``make test`` of commit c180573 in
+the work tree, and the CI run of commit a61406c came after it. Notes from
+9.6 on, and the figures of section 10 for the core, are on the extraction of
+the drawn core with every other cell as its schematic. Section 1 uses the
+channel, transfer, parasitic and stability benches. Sections 2 to 5 use each
+block's own bench (bias start-up and operating point, benches/ota_fd_op.sp
+and ota_fd_loop.sp with the bias stand-in, benches/ctcore_switch.sp and a
+functional run around a stand-in amplifier, benches/sh_check.sp and
+shbuf_loop.sp), section 6 the sequencer decks and testbenches, section 8 the
+comparator and overload benches, and section 9 the layout checks.
 
 1. Channel
 ==========
@@ -155,7 +159,7 @@ The delay gate and the true output stage were resized, and the worst skew is
 4.4 Offset set by the auto-zero switch
 --------------------------------------
 
-The first whole signoff run gave an offset of 28.4 mV (mean plus 3 sigma of
+The CI run of commit a61406c gave an offset of 28.4 mV (mean plus 3 sigma of
 30 mismatch samples at tt, sigma 9.3 mV). The inner leg of the azi T switch
 was a transmission gate with half-size dummies of both types on each sense
 node. Every dummy adds a threshold of its own, and the lvt pfet's mismatch
@@ -172,7 +176,8 @@ of the gate area, so the inner nfet is now 4/0.15. The offset bench gives
 13.32 mV (sigma 4.39 mV) on the schematic, and the sample-phase loop keeps
 51 degrees at ss_cold with 2 pF (stability bench). The inner nfet is 4.35
 kOhm at VCM at ss, -40 C, 1.62 V (benches/ctcore_switch.sp). It conducts only
-near VCM, which is where the sense nodes sit.
+near VCM, which is where the sense nodes sit. With the drawn core, the CI run
+of commit 5066875 gives 13.08 mV.
 
 5. Sample-and-hold
 ==================

@@ -4,18 +4,19 @@ README.md  romer-sense capacitance-to-voltage readout
 
 # romer-sense
 
-romer-sense is a switched-capacitor capacitance-to-voltage readout for a differential MEMS accelerometer, built on SKY130 from 1.8 V devices. It converts ΔC = C1 − C2 into a differential output of ±0.8 V at a full scale of ±25 fF or ±100 fF, sampling at 100 kHz from a 3.2 MHz master clock. A fully differential folded-cascode charge amplifier uses correlated level shifting: the sample phase stores the OTA's offset and flicker noise on the feedback capacitor, the estimate phase charges C_CLS, and the level shift puts C_CLS in series with the output so the finite-gain error falls to about its square. A flip-around sample-and-hold holds each result, a beta-multiplier reference biases the channel, and one SystemVerilog sequencer makes every phase.
+romer-sense is a switched-capacitor capacitance-to-voltage readout for a differential MEMS accelerometer, built on SKY130 from 1.8 V devices. It converts ΔC = C1 − C2 into a differential output of ±0.8 V at a full scale of ±25 fF or ±100 fF, sampling at 100 kHz from a 3.2 MHz master clock. A fully differential folded-cascode charge amplifier uses correlated level shifting: the sample phase stores the OTA's offset and flicker noise on the feedback capacitor, the estimate phase charges C_CLS, and the level shift puts C_CLS in series with the output so the finite-gain error falls to about its square. A window comparator ends the estimate of an overloaded conversion, so the output stays inside the rails through a shock and the sample is flagged. A flip-around sample-and-hold holds each result, a beta-multiplier reference biases the channel, and one SystemVerilog sequencer makes every phase. The charge-transfer core is drawn, and every bench of the channel simulates its extraction.
 
 ```
  VEXC ──┬──────────────────────────────────────────────┐
         │                                               │      CLK RST_N RANGE
         │   ┌───────────────── ca ─────────────────┐    │          │
- PM  ◄──┴───┤ ctcore: Cf bank 4:1, C_R, C_CLS,      │    │   ┌──────┴──────┐
- S1  ───────┤ PM drive, switches and drivers        │    │   │ seq (SV)    ├─► VALID
+ PM  ◄──┴───┤ ctcore (drawn): Cf bank 4:1, C_R,     │    │   ┌──────┴──────┐
+ S1  ───────┤ C_CLS, PM drive, switches; ctdrv      │    │   │ seq (SV)    ├─► VALID, OVER
  S2  ───────┤        ▲ OP ON        │ VOUTP VOUTN   │◄───┼───┤ phases      │
-            │  ota_fd (FD folded    │               │    │   └──────┬──────┘
-            │  cascode, CMFB)       ▼               │    │          │
-            └───────────────────────┼───────────────┘    │   ┌──────┴──────┐
+            │  ota_fd (FD folded    │               │    │   └──┬───▲───┬─┘
+            │  cascode, CMFB)       │   ovd ── OVL ─┼────┼──────┘   │   │
+            │  ST ──► ovd (window)  ▼               │◄───┼── ST ────┘   │
+            └───────────────────────┼───────────────┘    │   ┌──────────┴──┐
                                     └────────────────────┼──►│ sh: shsw +  ├─► OUTP, OUTN
  bias: beta multiplier, start-up, cascode gates, VCM buffer ─►│ 2 x shbuf   │   (2 pF each)
                                                           │   └─────────────┘
@@ -23,30 +24,49 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 ## 1. Results
 
-The table below gives the worst figure of each row over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). Every figure comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE above them), in the `signoff run signoff/romer.toml` of CI on commit a61406c, which ended SIGNOFF OPEN. No layout has been drawn yet, so the rows that name the extracted core are judged on the schematic. The noise figure is an estimate from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of CI in a clean clone (`.ci/run` on commit 5066875, with an empty HOME), which took 12 min 47 s of wall time on 8 cores and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF OPEN for `signoff/romer.toml`. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates or RTL. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| Whole channel, slope error of both ranges | ±3% | −0.29% | ss_cold | met |
-| Sensitivity error, low range | ±3% | −0.10% | ss_cold | met |
-| Sensitivity error, high range | ±3% | −0.05% | ss_cold | met |
-| Nonlinearity, low range | 0.5% FS | 0.15% FS | ss_cold | met |
-| Nonlinearity, high range | 0.5% FS | 0.08% FS | ff_hot | met |
-| Input-referred noise at 500 Hz (estimate) | 1.5 aF/√Hz | 1.37 aF/√Hz | ss_hot | met |
-| Input-referred noise, stretch (estimate) | 1.0 aF/√Hz | 1.37 aF/√Hz | ss_hot | missed, gates nothing |
-| Sensitivity shift, 2 to 6 pF | ±1% | −0.33% | ff_hot | met |
-| Offset, mean plus 3σ of 30 mismatch samples | ±20 mV | 28.4 mV | tt | missed, pending |
-| Error at the eighth sample after RANGE toggles | 0.5% FS | 0.001% FS | ss_cold | met |
-| Supply current with the sequencer as kit cells | 500 µA | 370 µA | tt | met |
-| Differential phase margin, worst phase and parasitic | 45° | 61° | ss_cold | met |
-| Common-mode phase margin, worst phase | 45° | 62° | ss_cold | met |
-| Buffer phase margin, track and hold | 45° | 78° | ff_hot | met |
-| Reference settling after fast and slow supply ramps | 20 µs | 0.21 µs | ss_hot | met |
-| vout inside the rails through a 100 fF overload in the low range | 0 mV | −528 mV | ss_cold | missed, pending |
-| Sequencer: unknown outputs after reset, routing violations | 0 | 0 | | met |
-| Sequencer: setup and hold slack, slow and fast corners, 5% derate | 0 ns | 9.42 ns, 0.10 ns | | met |
+| Row | Limit | Worst figure | Corner | View | Status |
+|---|---|---|---|---|---|
+| Whole channel, slope error of both ranges (function_typ, function) | ±3% | −0.74% | ff_hot | core extracted | met |
+| Sensitivity error, low range (sens_low) | ±3% | −0.58% | ff_hot | core extracted | met |
+| Sensitivity error, high range (sens_high) | ±3% | −0.55% | ff_hot | core extracted | met |
+| Charge transfer through the core alone, both ranges (core_sens) | ±3% | −0.99% | ss_cold | core extracted | met |
+| Nonlinearity, low range (inl_low) | 0.5% FS | 0.13% FS | ss_cold | core extracted | met |
+| Nonlinearity, high range (inl_high) | 0.5% FS | 0.06% FS | ff_hot | core extracted | met |
+| Input-referred noise at 500 Hz, estimate (noise) | 1.5 aF/√Hz | 1.385 aF/√Hz | ss_hot | core extracted | met |
+| Input-referred noise, stretch (noise_stretch) | 1.0 aF/√Hz | 1.385 aF/√Hz | ss_hot | core extracted | missed, gates nothing |
+| Sensitivity shift, 2 to 6 pF (parasitic) | ±1% | −0.31% | ff_hot | core extracted | met |
+| Offset, mean plus and minus 3σ of 30 mismatch samples (offset) | ±20 mV | 13.08 mV | tt | core extracted | met |
+| Output offset per mV of input offset at one OTA input (storage) | ±0.6 mV/mV | 0.36 mV/mV | ff_hot | core extracted | met |
+| Error of the eighth sample after RANGE toggles (range_toggle) | 0.5% FS | 0.37% FS | ff_hot | core extracted | met |
+| Low-range over high-range output at 20 fF (range_step) | 3.96 to 4.04 | 3.9987 | tt | core extracted | met |
+| vout inside the rails through 100 fF in the low range (range_rails) | 0 mV | 35.8 mV | ss_cold | core extracted | met |
+| vo and vout inside the rails through ±100 fF overloads (overload_rails) | 0 mV | 21.2 mV | ss_cold | core extracted | met |
+| First sample after an overload (overload_recovery) | ±3% | −0.93% | ff_hot | core extracted | met |
+| Wrongly flagged samples through overloads (overload_flags) | 0 | 0 | every corner | core extracted | met |
+| Supply current with the sequencer as kit cells (supply) | 500 µA | 375.5 µA | tt | core extracted, sequencer as gates | met |
+| Differential phase margin, worst phase and parasitic (stab_ca) | 45° | 49.1° | ss_cold | core extracted | met |
+| Common-mode phase margin, worst phase (stab_cm) | 45° | 58.5° | ss_cold | core extracted | met |
+| Buffer phase margin, track and hold (stab_sh) | 45° | 78.5° | ff_hot | core extracted | met |
+| Gain-boost loops of the OTA (stab_boost) | 45° | 76.6° | ff_hot | core extracted | met |
+| VCM buffer loop (stab_vcm) | 45° | 91.7° | ff_hot | core extracted | met |
+| Reference settling after fast and slow supply ramps (startup) | 20 µs | 1.18 µs | ss_hot | core extracted | met |
+| Final reference current of both ramps (startup_iref) | 4 to 24 µA | 8.34 to 16.48 µA | ss_cold, ff_hot | core extracted | met |
+| Final currents of the two ramps apart (startup_agree) | 1% | 0.0006% | ff_hot | core extracted | met |
+| OTA gain at VCM, at VCM ± 0.42 V, and averaged (ota_gain_mid, ota_gain_ends, ota_gain_average) | 74, 55, 70 dB | 79.8, 66.6, 77.2 dB | ss_cold, ss_hot, ss_hot | schematic | met |
+| Overload threshold above the full-scale estimate (ovd_fs_margin, ovd_fs_margin_low_supply) | 30 mV | 157 mV; 42.4 mV at 1.62 V | ff_hot | schematic | met |
+| Overload comparator trip error, offset, latch and kickback (ovd_trip_error, ovd_offset_pos, ovd_offset_neg, ovd_latch, ovd_kick) | ±10 mV, ±30 mV, 0, 1 mV | 0.13 mV, 12.1 mV, 0, 0.004 mV | ff_hot, tt | schematic | met |
+| Sequencer: self-checking testbench, unknown outputs after reset (sequence_bench, logic_reset) | 0 | 0 | | RTL | met |
+| Sequencer: routing violations, setup and hold slack at slow and fast corners with a 5% derate (flow_route, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 9.38 ns, 0.085 ns | | gates, routed | met |
+| Area of the drawn core (area, stretch) | reported | 13,453 µm² | | layout | reported |
+| Model agreement and the bench around the model (model_agree, logic_bench) | ±2%, 0 | | | | not built, pending |
 
-The model rows wait for the real-number model, and the list of everything not met or not built is `signoff/pending`. One whole-channel period of 10 µs costs about 9 s of CPU on the schematic (the channel bench at tt took 48 s of CPU for 55 µs of simulated time, start-up included), and the CI run took 17 minutes of wall time on 8 cores.
+The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). Its planted slip (a Cf unit moved to the other side's sense node) fails LVS, and the planted start-up device tied off fails the startup row. The list of everything not met or not built is `signoff/pending`. The transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time in that run, about 6 s a period.
+
+The layout of the core is shown below (`make layout-png`, from the drawn GDS): the Cf banks and their dummy ring at the top, the switch rows in the middle, and the C_CLS arrays at the bottom.
+
+![Layout of the charge-transfer core](doc/ctcore_layout.png)
 
 ## 2. Set-up
 
@@ -55,18 +75,25 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the netlists from the xschem schematics, the sequencer's Verilator library for ngspice's d_cosim and its gate-level netlist, runs pytest, and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs the packages and calls `make test`.
+`make test` builds the netlists from the xschem schematics, the sequencer's Verilator library for ngspice's d_cosim and its gate-level netlist, and draws the core, then runs pytest and `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs the packages and calls `make test`.
 
 ## 3. Tools
 
-The project needs ngspice, xschem, Yosys, Verilator, Icarus Verilog, the OpenROAD flow scripts, the SKY130 PDK under `PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Yosys, Verilator, Icarus Verilog, the OpenROAD flow scripts, the SKY130 PDK under `PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+
+The make targets are listed below.
 
 | Target | Does |
 |---|---|
 | `make typ` | the whole channel at tt in both ranges |
 | `make corners` | the whole channel at every corner in both ranges |
 | `make mc` | the offset row over 30 mismatch samples |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (logs in build/crossings) |
 | `make logic` | the sequencer's Icarus tests and its stock OpenROAD flow |
+| `make draw` | the core's GDS from layout/ctcore.tcl |
+| `make layout` | the core drawn, then its DRC and LVS through signoff |
+| `make post` | the core extracted, then its bench at every corner |
+| `make layout-png` | the layout plot doc/ctcore_layout.png |
 | `make test` | everything above that CI needs, then signoff |
 
 ## 4. Ports
@@ -84,15 +111,19 @@ The ports of the top cell `romer` are listed below.
 | S1, S2 | input | sense nodes, wired straight to the OTA inputs |
 | OUTP, OUTN | output | differential output, OUTP − OUTN = VEXC·ΔC/Cf, valid while VALID is high |
 | VALID | output | high while a settled sample is held |
+| OVER | output | high, with VALID's timing, for the slot of an overloaded conversion; OUTP − OUTN then repeats the last normal sample |
+
+An input beyond full scale is flagged by OVER once its estimate passes the comparator's threshold, 9/11 of VDD. Inputs from full scale up to about 1.5 times it at ss, 1.4 at tt and 1.3 at ff are converted without a flag, and their samples may clip in the sample-and-hold.
 
 ## 5. Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `xschem/` | leaf cells: bias, ota_fd, ctcore, shbuf, shsw |
-| `spice/` | the levels above them: ca, sh, romer, and the sequencer under d_cosim |
+| `xschem/` | leaf cells: bias, ota_fd, ctcore, ctdrv, ovd, shbuf, shsw |
+| `spice/` | the levels above them: ca, sh, romer with their route estimates, and the sequencer under d_cosim |
+| `layout/` | the Magic script that draws ctcore, and its plot script |
 | `rtl/`, `tb/`, `flow/` | the sequencer, its testbenches and its flow script |
-| `benches/` | ngspice decks of the signoff rows and of the blocks |
-| `romer/`, `tests/` | measurement code and its tests |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `benches/` | ngspice decks of the signoff rows and of the blocks, and the crossing configuration |
+| `romer/`, `tests/` | measurement code and its tests, with known-answer tables in tests/cases and planted faults in tests/faults |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes and the layout plot |
