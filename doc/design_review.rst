@@ -220,8 +220,9 @@ or run named in the last column.
        Cf from the lone unit of the same run, at 20 fF after each toggle, and
        the settled outputs of both ranges give the 4:1 step
      - range bench (rows range_toggle and range_step); known-answer cases
-       in tests/cases/ and tests/test_post_cases.py, which read 199%, 56.5%
-       and 60% FS for a clipped, a creeping and a range-blind output
+       in tests/cases/ and tests/test_post_cases.py; the range figure read
+       199%, 56.5% and 60% FS when the bench's table at tt (schematic) was
+       edited by hand to a clipped, a creeping and a range-blind output
    * - 15
      - Six judged figures were pinned by no test: err8_pct taking the better
        direction, the settled sample from the wrong conversion, the rail
@@ -313,8 +314,8 @@ overloaded period holds instead of tracking (design note 8.4).
        estimate at 1.8 and 1.98 V.
      - risk (rails at 1.8 and 1.98 V)
      - the overload estimate is measured at every corner against VTH
-     - overload bench at every corner (100 fF reaches 0.84 V a side at ff
-       against VTH 0.63 V)
+     - overload bench at every corner (100 fF reaches 0.84 V a side at
+       ff_hot against VTH 0.63 V, schematic, before the core was drawn)
    * - 23
      - ree's decision at 19.0 would need the ovl bit captured at that same
        edge, so an overload followed by a normal period could close ree and
@@ -350,7 +351,8 @@ overloaded period holds instead of tracking (design note 8.4).
      - row missed at a crossing
      - VTH at 9/11 of VDD (0.32 VDD above VCM)
      - ovd bench at the crossings (make crossings): full-scale margin 42 mV
-       there, and 157 to 174 mV at the signoff corners; row
+       there, and 157 to 174 mV at the signoff corners (schematic, CI run of
+       commit 5066875); row
        ovd_fs_margin_low_supply holds the ovd bench at ff_hot with VDD at
        1.62 V
    * - 27
