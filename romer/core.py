@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cli
+from . import post
 from . import samples as S
 from .wave import WaveError, read_table
 
@@ -26,30 +27,12 @@ RANGES = {
 }
 
 
-class CoreError(RuntimeError):
+class CoreError(post.PostError):
     pass
 
 
 def read_params(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CoreError(f"{path}: no such file")
-    params = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise CoreError(f"{path}:{number}: expected 'name value'")
-        try:
-            params[fields[0]] = float(fields[1])
-        except ValueError:
-            raise CoreError(f"{path}:{number}: {fields[1]} is not a number") from None
-    for name in ("cf_unit", "vexc", "t0"):
-        if name not in params:
-            raise CoreError(f"{path}: no {name}")
-    if not 1e-15 < params["cf_unit"] < 1e-13:
-        raise CoreError(f"{path}: cf_unit {params['cf_unit']} is not a unit capacitor")
+    params = post.read_params(path, ("cf_unit", "vexc", "t0"))
     if not 0.5 < params["vexc"] < 1.5:
         raise CoreError(f"{path}: vexc {params['vexc']} is not an excitation")
     return params
@@ -112,7 +95,7 @@ def figures(folder, vdd):
 
 def main(argv=None):
     args = cli.arguments("figures of the core bench", argv)
-    return cli.report("core", lambda: figures(args.folder, cli.supply()), (CoreError, WaveError))
+    return cli.report("core", lambda: figures(args.folder, cli.supply()), (post.PostError, WaveError))
 
 
 if __name__ == "__main__":

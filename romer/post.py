@@ -18,7 +18,7 @@ class PostError(RuntimeError):
     pass
 
 
-def read_params(path):
+def read_params(path, required=("cf_unit", "vexc")):
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path}: no such file")
@@ -33,7 +33,7 @@ def read_params(path):
             params[fields[0]] = float(fields[1])
         except ValueError:
             raise PostError(f"{path}:{number}: {fields[1]} is not a number") from None
-    for name in ("cf_unit", "vexc"):
+    for name in required:
         if name not in params:
             raise PostError(f"{path}: no {name}")
     if not 1e-15 < params["cf_unit"] < 1e-13:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from romer import core
+from romer import core, post
 from romer.wave import WaveError
 
 TICK = core.TICK
@@ -144,7 +144,7 @@ def test_missing_table_fails(tmp_path):
 def test_missing_params_fails(tmp_path):
     folder = build(tmp_path)
     (folder / "params.txt").unlink()
-    with pytest.raises(core.CoreError):
+    with pytest.raises(post.PostError):
         core.figures(folder, VDD)
 
 
@@ -158,7 +158,7 @@ def test_missing_params_fails(tmp_path):
 def test_garbled_params_fail(tmp_path, text):
     folder = build(tmp_path)
     (folder / "params.txt").write_text(text)
-    with pytest.raises(core.CoreError):
+    with pytest.raises(post.PostError):
         core.figures(folder, VDD)
 
 
