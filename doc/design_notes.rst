@@ -10,8 +10,8 @@ Each note gives a failure met while the channel was built, its cause and its
 fix. Every figure comes from a ``signoff sim`` run at the corner named, on
 the schematic, except where a note names a whole signoff run or the drawn
 core. The first whole signoff run is the ``make test`` of commit c180573 in
-the work tree, and the CI run of commit a61406c came after it. Notes from
-9.6 on, and the figures of section 10 for the core, are on the extraction of
+the work tree, and the CI run of commit a61406c came after it. The figures
+of section 9, and those of section 10 for the core, are on the extraction of
 the drawn core with every other cell as its schematic. Section 1 uses the
 channel, transfer, parasitic and stability benches. Sections 2 to 5 use each
 block's own bench (bias start-up and operating point, benches/ota_fd_op.sp
@@ -339,6 +339,19 @@ input back to VCM, which pushed the bottom plate to -0.41 V, and tr closed at
 21.0 and dumped it onto vout, which the saturated OTA held at 55 mV. An
 overloaded period no longer tracks: hd stays closed through it and tre and
 tr stay open, so OUT keeps the last normal sample while OVER is high.
+
+8.5 Threshold below full scale at cap low
+-----------------------------------------
+
+With VTH at 10/13 of VDD (0.27 VDD above VCM) the ovd bench at the crossing
+of ss, -40 C, 1.62 V with R and C low gave a full-scale margin of -37 mV, so
+a full-scale input would have been flagged as an overload. The threshold
+scales with VDD, and the full-scale estimate does not: with cap low it is
+0.473 V a side at any supply. The ladder now has 11 units with VTH at 9/11
+of VDD, 0.52 V above VCM at 1.62 V. The margin there is 42 mV, and 157 to
+174 mV at the signoff corners (ovd bench, schematic). The overload bench's
+input just beyond full scale moved from 35 to 50 fF, above the threshold at
+every corner with the comparator's offset.
 
 9. Layout of the charge-transfer core
 =====================================

@@ -259,8 +259,9 @@ or run named in the last column.
        and with the passives against the transistors
      - make crossings (benches/crossings.toml), recorded in the design notes
    * - 19
-     - The offset was 28.4 mV as mean plus 3 sigma, set by the PMOS half of
-       the auto-zero switch and its dummies on the sense nodes.
+     - The offset was 28.4 mV as mean plus 3 sigma (CI run of commit
+       a61406c, schematic), set by the PMOS half of the auto-zero switch and
+       its dummies on the sense nodes.
      - row missed (offset)
      - the inner leg of the auto-zero switch is a lone 4/0.15 lvt nfet with
        no dummy
@@ -337,7 +338,7 @@ overloaded period holds instead of tracking (design note 8.4).
      - The hold capacitors carry the clipped overload sample into the next
        period. Built as first proposed, the second of two overloaded periods
        pushed the C_H bottom plate to -0.41 V and dumped it onto vout, 5 mV
-       below VSS at ss_cold.
+       below VSS at ss_cold (overload bench, schematic).
      - row missed (overload_rails)
      - an overloaded period does not track: hd stays closed and tre and tr
        stay open, so OUT keeps the last normal sample while OVER is high
