@@ -24,7 +24,7 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 ## 1. Results
 
-Every figure below comes from one run of CI in a clean clone (`.ci/run` on commit 5066875, with an empty HOME), which took 12 min 47 s of wall time on 8 cores and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF OPEN for `signoff/romer.toml`. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates or RTL. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
+Every figure below comes from the run of CI in a clean clone on commit 5066875 (`.ci/run` with an empty HOME), which took 12 min 47 s of wall time on 8 cores and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF OPEN for `signoff/romer.toml`. A second run on commit 49a2a56, after the core bench's parameter reader and the pending list changed, took 14 min 19 s, ended the same way, and gave every figure of both configurations unchanged. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates or RTL. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
