@@ -79,6 +79,10 @@ let settle2 = 100*abs(vs2 - vh2)/0.4
 let settle_pct = max(settle1, settle2)
 echo "hold_err1_mv = $&err1"
 echo "hold_err2_mv = $&err2"
+
+* held over sampled difference, the two samples of opposite sign
+let hold_gain = (vh1 - vh2) / (vin1 - vin2)
+echo "hold_gain = $&hold_gain"
 echo "hold_err_mv = $&hold_err_mv"
 echo "settle_pct = $&settle_pct"
 

@@ -169,24 +169,35 @@ def capacitances(path):
     return values["cside"], values["cunit"]
 
 
-def estimate(folder):
-    """Input-referred density in F/rtHz and its parts, from the phase tables."""
+def variances(folder):
+    """Sampled variances of each phase in V^2, and the capacitances they scale by.
+
+    az and flicker are the differential voltage frozen on the sense nodes when
+    azi opens (the OTA's low-frequency noise is sampled again at the end of
+    the level shift and cancels, so flicker is weighted by that difference).
+    level is the voltage left across the hold capacitors when tre opens, and
+    hold the buffers' own noise while they hold.
+    """
     cside, cunit = capacitances(Path(folder) / "capacitance.txt")
     parts = {}
-
-    # charge frozen on the sense nodes when azi opens; the OTA's low-frequency
-    # noise is sampled again at the end of the level shift and cancels
     frequency, _, thermal, flicker = spectrum(Path(folder) / "az.txt")
-    parts["az"] = (cside / VEXC) ** 2 * noise.variance(frequency, thermal)
-    parts["flicker"] = (cside / VEXC) ** 2 * noise.variance(
-        frequency, flicker, noise.cds_weight(CDS_DELAY))
-
-    # voltage left across the hold capacitors when tre opens, then the
-    # buffers' own noise while they hold
+    parts["az"] = noise.variance(frequency, thermal)
+    parts["flicker"] = noise.variance(frequency, flicker, noise.cds_weight(CDS_DELAY))
     for phase in ("level", "hold"):
         frequency, total, _, _ = spectrum(Path(folder) / f"{phase}.txt")
-        parts[phase] = (cunit / VEXC) ** 2 * noise.variance(frequency, total)
+        parts[phase] = noise.variance(frequency, total)
+    return parts, cside, cunit
 
+
+def estimate(folder):
+    """Input-referred density in F/rtHz and its parts, from the phase tables."""
+    volts, cside, cunit = variances(folder)
+    parts = {
+        "az":      (cside / VEXC) ** 2 * volts["az"],
+        "flicker": (cside / VEXC) ** 2 * volts["flicker"],
+        "level":   (cunit / VEXC) ** 2 * volts["level"],
+        "hold":    (cunit / VEXC) ** 2 * volts["hold"],
+    }
     density = {name: noise.sampled_density(value, FS) for name, value in parts.items()}
     total = noise.sampled_density(sum(parts.values()), FS)
     return total, density, cside, cunit
