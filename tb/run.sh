@@ -13,22 +13,32 @@ mkdir -p "$work"
 # One simulation: compile, run, and take the figure it prints
 # ------------------------------------------------------------------------------
 
+# simulate BENCH FIGURE [SOURCE | +PLUSARG ...], sources relative to the root
 simulate() {
-  local bench=$1 figure=$2 log=$work/$1.log value
+  local bench=$1 figure=$2 log=$work/$1.log value arg
+  local sources=("$root/rtl/seq.sv") plusargs=()
+  shift 2
+  for arg in "$@"; do
+    case $arg in
+      +*) plusargs+=("$arg") ;;
+      *)  sources+=("$root/$arg") ;;
+    esac
+  done
+  sources+=("$root/tb/$bench.sv")
 
   command -v iverilog > /dev/null && command -v vvp > /dev/null || {
     echo "error: iverilog or vvp is not on the PATH" >&2
     exit 2
   }
 
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" "$root/rtl/seq.sv" "$root/tb/$bench.sv" \
+  if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" "${sources[@]}" \
        > "$work/$bench.compile.log" 2>&1; then
     cat "$work/$bench.compile.log" >&2
     echo "error: $bench did not compile" >&2
     exit 2
   fi
 
-  if ! vvp -n "$work/$bench.vvp" > "$log" 2>&1; then
+  if ! vvp -n "$work/$bench.vvp" "${plusargs[@]}" > "$log" 2>&1; then
     tail -20 "$log" >&2
     echo "error: $bench did not run to its end" >&2
     exit 2
@@ -51,3 +61,4 @@ simulate() {
 
 simulate seq_reset_tb unknown_outputs
 simulate seq_tb sequence_failures
+simulate logic_tb failures model/romer.sv +params="$root/tests/cases/model_typical.params"
