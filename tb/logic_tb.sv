@@ -186,8 +186,8 @@ module logic_tb;
     over_expected  = window ? overloaded[k - 1] : 1'b0;
     vod = outp - outn;
 
-    if ($isunknown(valid) || $isunknown(over))
-      fail($sformatf("VALID is %b and OVER is %b", valid, over));
+    if ($isunknown(valid) || $isunknown(over) || $isunknown(ovl))
+      fail($sformatf("VALID is %b, OVER is %b and OVL is %b", valid, over, ovl));
     if (!(outp >= 0.0 && outp <= vdd && outn >= 0.0 && outn <= vdd))
       fail($sformatf("OUTP %g V or OUTN %g V is outside the rails", outp, outn));
 
