@@ -37,7 +37,7 @@ module romer_model #(
 );
 
   // ree only moves the bottom plate of C_CLS, whose charge the level-shift
-  // equation already holds, so it is a port and nothing more.
+  // equation already holds, so nothing reads it
 
   localparam real PI = 3.141592653589793;
 
@@ -169,7 +169,8 @@ module romer_model #(
   // Noise
   // ------------------------------------------------------------------------------
 
-  // Box-Muller on $random, so a seed repeats exactly in any simulator
+  // Box-Muller on $random, whose sequence the language fixes, so a seed
+  // repeats exactly
   function automatic real normal();
     real u1, u2;
     u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
@@ -263,9 +264,8 @@ module romer_model #(
   // "Design Techniques for Low-Power Low-Noise CMOS Capacitive-Sensor Readout
   // Circuits", Section 4.1, with the lambda of C_CLS held in beta_ls
   always @(posedge ls)
-    if (ls === 1'b1) begin
+    if (ls === 1'b1)
       vout = v * (1.0 - 1.0 / ((1.0 + k_e) * (1.0 + a_mid * (high ? beta_ls_high : beta_ls_low))));
-    end
 
   always @(negedge tre)
     if (tre === 1'b0) vout = vout + noise * out_sigma * normal();
