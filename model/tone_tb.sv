@@ -95,7 +95,7 @@ module tone_tb;
       @(posedge valid);
       valid_time = $realtime;
       deadline   = valid_time + PATIENCE * PERIOD;
-      #1 $fdisplay(out_fd, "%.9e %.9e %.9e", valid_time * 1e-9, outp - outn, shown_dc * 1e15);
+      #1 $fdisplay(out_fd, "%.12e %.9e %.9e", valid_time * 1e-9, outp - outn, shown_dc * 1e15);
     end
 
     $fclose(out_fd);
