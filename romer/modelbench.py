@@ -215,7 +215,7 @@ def compile_model(testbench, folder, root):
     for tool in ("iverilog", "vvp"):
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
             raise BenchError(f"{tool} is not on the PATH")
-    image = Path(folder) / f"{Path(testbench).stem}.vvp"
+    image = Path(folder).resolve() / f"{Path(testbench).stem}.vvp"
     sources = [str(Path(root) / source) for source in MODEL_SOURCES + (testbench,)]
     result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources,
                             capture_output=True, text=True)
@@ -255,10 +255,10 @@ def read_rows(path, width):
 
 
 def model_static(folder, root, params_path):
-    points = Path(folder) / "points.txt"
+    points = Path(folder).resolve() / "points.txt"
     points.write_text("".join(f"0 {point:g}\n" for point in POINTS_FF))
     image = compile_model("model/static_tb.sv", folder, root)
-    out = Path(folder) / "model_static.txt"
+    out = Path(folder).resolve() / "model_static.txt"
     run_model(image, folder, [f"+params={params_path}", f"+points={points}", f"+out={out}", "+noise=0"])
     rows = read_rows(out, 3)
     if list(rows[:, 1]) != list(POINTS_FF) or np.any(rows[:, 0] != 0):
@@ -268,7 +268,7 @@ def model_static(folder, root, params_path):
 
 def model_tone(folder, root, params_path, seed):
     image = compile_model("model/tone_tb.sv", folder, root)
-    out = Path(folder) / "model_tone.txt"
+    out = Path(folder).resolve() / "model_tone.txt"
     run_model(image, folder, [f"+params={params_path}", f"+out={out}", "+noise=1", f"+seed={seed}",
                               f"+periods={TONE_CONVERSIONS}", f"+amplitude_fF={TONE_AMPLITUDE_FF:g}",
                               f"+frequency={TONE_FREQUENCY:g}"])
@@ -317,7 +317,7 @@ def main():
         run("benches/model/static.sp", "static")
         transistors = slope(static_points(folder, vdd))
         model = slope(model_static(folder, root, params_path))
-        sndr = spectrum.sndr_db(model_tone(folder, root, params_path, seed), 1 / S.PERIOD,
+        sndr = spectrum.sndr_db(model_tone(folder, root, params_path, seed), noisebench.FS,
                                 TONE_FREQUENCY, BAND)
     except (BenchError, LoopError, NoiseError, WaveError, S.SampleError, spectrum.SpectrumError,
             noisebench.BenchError, OSError, ValueError) as error:
