@@ -187,6 +187,15 @@ def interpolate(corners, time):
     raise ValueError(f"{time} outside the corners")
 
 
+def model_static_case():
+    """The model bench's three points, with a first sample at -20 fF that
+    start-up leaves off by 60 mV. Only the last sample of each dC counts."""
+    schedule = [(-20, 0), (-20, 0), (0, 0), (20, 0)]
+    outputs = [-0.70, -0.64, 0.001, 0.641]
+    signals, end = channel(schedule, outputs)
+    write_table(folder("model_static") / "wave.txt", signals, end)
+
+
 def startup_case(name, fast, slow):
     path = folder(name)
     ramp_table(path / "ramp_fast.txt", 1e-6, 40e-6, fast)
@@ -197,6 +206,7 @@ def main():
     range_case("range_up", 0.0032, -0.0016, 0.150, 0.250)
     range_case("range_down", 0.0016, -0.0036, 0.250, 0.150)
     offset_case()
+    model_static_case()
     transfer_case("transfer_top", 0.100, 0.040)
     transfer_case("transfer_bottom", 0.040, 0.100)
     parasitic_case("parasitic_first", -0.5, -1.5, [(0.79, 0.8), (-0.796, -0.8)])

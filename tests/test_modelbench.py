@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# test_modelbench.py  known answers of the model bench and the model
+# ------------------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from romer import modelbench as M
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_agreement_sign_and_size():
+    assert M.agreement(32.32e12, 32.0e12) == pytest.approx(1.0, abs=1e-9)
+    assert M.agreement(32.0e12, 32.32e12) == pytest.approx(-0.990099, abs=1e-6)
+    assert M.agreement(16.0e12, 32.0e12) == pytest.approx(-50.0, abs=1e-9)
+
+
+def test_agreement_needs_a_live_channel():
+    with pytest.raises(M.BenchError):
+        M.agreement(32e12, 0.0)
+    with pytest.raises(M.BenchError):
+        M.agreement(32e12, -32e12)
+
+
+def test_static_points_take_the_last_sample_of_each_dc():
+    points = M.static_points(CASES / "model_static", VDD)
+    assert [round(dc * 1e15, 6) for dc, _ in points] == [-20, 0, 20]
+    assert [vod for _, vod in points] == pytest.approx([-0.64, 0.001, 0.641], abs=1e-9)
+    assert M.slope(points) * 1e-15 == pytest.approx((0.641 + 0.64) / 40, rel=1e-9)
+
+
+def test_static_points_need_all_three(tmp_path):
+    folder = tmp_path / "case"
+    shutil.copytree(CASES / "model_static", folder)
+    path = folder / "wave.txt"
+    lines = path.read_text().splitlines()
+    names = lines[1].split()
+    column = names.index("dc")
+    rows = lines[:2]
+    for line in lines[2:]:
+        fields = line.split()
+        if fields[column] == "20":
+            fields[column] = "25"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(M.BenchError):
+        M.static_points(folder, VDD)
+
+
+def test_slope_needs_two_values():
+    with pytest.raises(M.BenchError):
+        M.slope([(1e-15, 0.1), (1e-15, 0.2)])
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def loop_tables(folder, gains):
+    """Tables whose two injections give the loop gains asked for: with no
+    current the load side moves by v, and the probe current is -1 - v + s
+    where s = -T / (1 + T) - v sets T."""
+    cases = ("esl", "esh", "lsl", "lsh")
+    voltage = {case: 0.01 * (k + 1) for k, case in enumerate(cases)}
+    current = {case: -gains[case] / (1 + gains[case]) - voltage[case] for case in cases}
+    for name, prefix, values in (("loop_voltage.txt", "v", voltage), ("loop_current.txt", "i", current)):
+        header = " frequency " + " ".join(f"{prefix}{case} {prefix}{case}" for case in cases)
+        rows = [f" {f:.6e} " + " ".join(f"{values[case]:.12e} 0" for case in cases) for f in (100, 200, 300)]
+        (folder / name).write_text("\n".join([header] + rows) + "\n")
+
+
+def test_loop_gains_by_configuration(tmp_path):
+    wanted = {"esl": 104.0, "esh": 415.0, "lsl": 90.0, "lsh": 353.0}
+    loop_tables(tmp_path, wanted)
+    gains = M.loop_gains(tmp_path)
+    for case, value in wanted.items():
+        assert gains[case] == pytest.approx(value, rel=1e-9)
+
+
+def test_a_dead_loop_fails(tmp_path):
+    loop_tables(tmp_path, {"esl": 104.0, "esh": 0.5, "lsl": 90.0, "lsh": 353.0})
+    with pytest.raises(M.BenchError):
+        M.loop_gains(tmp_path)
+
+
+def test_printed_reads_echo_and_measure_lines():
+    log = "gain_vcm_db         =  8.082407e+01\nother = 3\ngain_end_db = 79.7203\n"
+    assert M.printed(log, "gain_vcm_db") == pytest.approx(80.82407)
+    assert M.printed(log, "gain_end_db") == pytest.approx(79.7203)
+    a_mid, a_end = M.ota_gain(log)
+    assert 20 * math.log10(a_mid) == pytest.approx(80.82407)
+
+
+def test_printed_fails_on_none_or_two():
+    with pytest.raises(M.BenchError):
+        M.printed("gain = 1\n", "hold_gain")
+    with pytest.raises(M.BenchError):
+        M.printed("hold_gain = 1\nhold_gain = 1\n", "hold_gain")
+    with pytest.raises(M.BenchError):
+        M.hold_gain("hold_gain = 0.5\n")
+
+
+def test_lone_unit(tmp_path):
+    (tmp_path / "cunit.txt").write_text("cunit 2.8125E-14\n")
+    assert M.lone_unit(tmp_path) == pytest.approx(28.125e-15)
+    (tmp_path / "cunit.txt").write_text("cunit 2.8125E-10\n")
+    with pytest.raises(M.BenchError):
+        M.lone_unit(tmp_path)
+
+
+def test_inline_follows_both_kinds_of_include(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "top.spice").write_text(".include inner.spice\nxtop\n")
+    (tmp_path / "spice" / "inner.spice").write_text("rinner a b 1\n")
+    (tmp_path / "deck.sp").write_text("title\n.include $ROOT/spice/top.spice\n"
+                                      ".include /abs/models.spice\nx $ROOT/lib.so\n")
+    text = M.inline(tmp_path / "deck.sp", tmp_path)
+    assert "rinner a b 1" in text and "xtop" in text
+    assert ".include /abs/models.spice" in text
+    assert f"x {tmp_path}/lib.so" in text
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def test_parameters_from_block_runs():
+    gains = {"esl": 104.0, "esh": 415.0, "lsl": 90.0, "lsh": 353.0}
+    volts = {"az": 4e-9, "flicker": 1e-10, "level": 1e-6, "hold": 4e-8}
+    params = M.parameters(1.62, 28e-15, gains, 1e4, 5e3, 0.999, volts, 3e-12)
+    assert params["beta_es_low"] == pytest.approx(0.0104)
+    assert params["beta_ls_high"] == pytest.approx(0.0353)
+    assert params["ovl_vod"] == pytest.approx(2 * (9 / 11 - 0.5) * 1.62)
+    assert params["sense_sigma"] == pytest.approx(6.32455532e-5)
+    assert params["out_sigma"] == pytest.approx(1e-3)
+    assert params["a_end"] == 5e3 and params["c_sense"] == 3e-12
+
+
+# ------------------------------------------------------------------------------
+# The model against its own equations
+# ------------------------------------------------------------------------------
+
+def read_case_params():
+    values = {}
+    for line in (CASES / "model_typical.params").read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+def expected(p, dc, high):
+    """Held output of the equations, written out here on their own."""
+    units = 4 if high else 1
+    cf = units * p["cf_unit"]
+    v = p["vexc"] * dc / cf
+    a = 1 / (1 / p["a_mid"] + (1 / p["a_end"] - 1 / p["a_mid"]) * (v / 0.84) ** 2)
+    k_e = a * p["beta_es_high" if high else "beta_es_low"]
+    k_ls = p["a_mid"] * p["beta_ls_high" if high else "beta_ls_low"]
+    return p["g_sh"] * v * (1 - 1 / ((1 + k_e) * (1 + k_ls)))
+
+
+def test_model_follows_its_equations(tmp_path):
+    points = [(0, -20.0), (0, 0.0), (0, 20.0), (1, 75.0), (1, -100.0)]
+    (tmp_path / "points.txt").write_text("".join(f"{r} {dc}\n" for r, dc in points))
+    image = M.compile_model("model/static_tb.sv", tmp_path, ROOT)
+    out = tmp_path / "out.txt"
+    M.run_model(image, tmp_path, [f"+params={CASES / 'model_typical.params'}",
+                                  f"+points={tmp_path / 'points.txt'}", f"+out={out}", "+noise=0"])
+    rows = M.read_rows(out, 3)
+    params = read_case_params()
+    for (level, dc), row in zip(points, rows):
+        assert row[0] == level and row[1] == dc
+        assert row[2] == pytest.approx(expected(params, dc * 1e-15, level == 1), abs=1e-9)
