@@ -304,7 +304,7 @@ def main():
         run = lambda deck, name: simulate(deck, name, folder, header, netlist, root)
 
         a_mid, a_end = ota_gain(run("benches/ota.sp", "ota"))
-        g_sh = hold_gain(run("benches/sh_check.sp", "hold"))
+        g_sh = hold_gain(run("benches/model/hold.sp", "hold"))
         run("benches/model/loop.sp", "loop")
         gains = loop_gains(folder)
         cf_unit = lone_unit(folder)
