@@ -483,3 +483,38 @@ supply (42.4 mV, schematic, ``signoff sim ... ovd --corner ff_hot --at
 vdd=1.62``). The inner auto-zero nfet reads as a negative resistance at VCM +
 0.42 V at ss -40 C, because it is off there; it only ever passes VCM plus a
 few mV.
+
+11. Channel model
+=================
+
+The figures of this section come from ``signoff sim signoff/romer.toml model
+--corner C`` on commits 1a24d8a (tt, ss_cold, ff_hot) and 9392044 (ss_hot),
+with the core's extraction in the static run and the block runs.
+
+11.1 Hold gain run stalled at ss_hot
+------------------------------------
+
+The first model bench took the hold gain from benches/sh_check.sp, whose
+spare buffer closes its loop through a 1e12 H inductor for the AC gain. At
+ss_hot that transient ran for more than five minutes of CPU against 7 s at
+tt, and the same deck without the spare buffer ran in 5 s. The hold gain now
+has its own deck, benches/model/hold.sp, which shares the stimulus with
+sh_check through benches/sh_hold.spice and leaves the spare buffer out.
+
+11.2 One point from "ac lin 2"
+------------------------------
+
+ngspice gave a single frequency for ``ac lin 2 100 200``, and the table
+reader needs two rows, so the first loop-gain run could not be read. The
+loop bench runs ``ac lin 3 100 300`` and reads the 100 Hz row.
+
+11.3 What the model leaves out
+------------------------------
+
+The model runs high of the transistors by 0.42 to 0.57% at every corner
+(tt +0.48, ss_cold +0.45, ss_hot +0.42 and ff_hot +0.57%). Its own gain
+terms take only 0.01 to 0.05% from VEXC/Cf, while the whole channel sits
+0.5% below it, the share of the input common-mode shift, the charge
+injection of the vout switches and the coupling of the drawn bank (design
+note 9.6). These are not in the model's equations, and the agreement row
+holds them within its 2%.
