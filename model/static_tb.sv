@@ -7,7 +7,6 @@
 module static_tb;
 
   localparam real TICK      = 312.5;
-  localparam real HALF      = TICK / 2;
   localparam real PERIOD    = 32 * TICK;
   localparam real RELEASE   = 8100.0;
   localparam int  PATIENCE  = 6;
@@ -16,7 +15,7 @@ module static_tb;
   // Channel
   // ------------------------------------------------------------------------------
 
-  logic clk = 1'b0;
+  logic clk;
   logic rst_n;
   logic range = 1'b0;
   real  dc = 0.0;
@@ -24,22 +23,7 @@ module static_tb;
   logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over, ovl;
   real  outp, outn;
 
-  seq sequencer (.*);
-
-  romer_model #(.NOISE(0)) channel (
-    .azi, .az, .ree, .re, .x, .ls, .tre, .tr, .hd, .rng, .st,
-    .dc, .outp, .outn, .ovl
-  );
-
-  // Rising edges on whole ticks
-  initial begin
-    #(TICK);
-    forever begin
-      clk = 1'b1;
-      #(HALF) clk = 1'b0;
-      #(HALF);
-    end
-  end
+  romer_channel #(.NOISE(0)) channel (.*);
 
   // RST_N falls just after time 0, so every flop of seq sees the edge
   initial begin

@@ -17,7 +17,7 @@ module tone_tb;
   // Channel
   // ------------------------------------------------------------------------------
 
-  logic clk = 1'b0;
+  logic clk;
   logic rst_n;
   logic range = 1'b0;
   real  dc = 0.0;
@@ -25,21 +25,7 @@ module tone_tb;
   logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over, ovl;
   real  outp, outn;
 
-  seq sequencer (.*);
-
-  romer_model #(.NOISE(1)) channel (
-    .azi, .az, .ree, .re, .x, .ls, .tre, .tr, .hd, .rng, .st,
-    .dc, .outp, .outn, .ovl
-  );
-
-  initial begin
-    #(TICK);
-    forever begin
-      clk = 1'b1;
-      #(HALF) clk = 1'b0;
-      #(HALF);
-    end
-  end
+  romer_channel #(.NOISE(1)) channel (.*);
 
   initial begin
     #0.5 rst_n = 1'b0;

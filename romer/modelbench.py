@@ -24,6 +24,7 @@ from . import noisebench, spectrum
 from . import samples as S
 from .loop import LoopError, loop_gain
 from .noise import NoiseError
+from .noisebench import BenchError, environment
 from .wave import WaveError, read_table
 
 VEXC = 0.9
@@ -36,19 +37,8 @@ TONE_AMPLITUDE_FF = 20.0
 TONE_CONVERSIONS = 10000           # 50 whole cycles at 100 kHz
 BAND = 50e3
 
-MODEL_SOURCES = ("rtl/seq.sv", "model/romer.sv")
+MODEL_SOURCES = ("rtl/seq.sv", "model/romer.sv", "model/channel.sv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 # ------------------------------------------------------------------------------
@@ -141,10 +131,7 @@ def lone_unit(folder):
 
 def noise_runs(folder, header, netlist, root):
     for phase in ("open", "az", "level", "hold"):
-        try:
-            noisebench.run(phase, folder, header, netlist, root)
-        except noisebench.BenchError as error:
-            raise BenchError(str(error)) from None
+        noisebench.run(phase, folder, header, netlist, root)
     return noisebench.variances(folder)
 
 
@@ -320,7 +307,7 @@ def main():
         sndr = spectrum.sndr_db(model_tone(folder, root, params_path, seed), noisebench.FS,
                                 TONE_FREQUENCY, BAND)
     except (BenchError, LoopError, NoiseError, WaveError, S.SampleError, spectrum.SpectrumError,
-            noisebench.BenchError, OSError, ValueError) as error:
+            OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -61,7 +61,7 @@ module logic_tb;
   // Channel
   // ------------------------------------------------------------------------------
 
-  logic clk = 1'b0;
+  logic clk;
   logic rst_n;
   logic range = 1'b0;
   real  dc = 0.0;
@@ -69,22 +69,7 @@ module logic_tb;
   logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over, ovl;
   real  outp, outn;
 
-  seq sequencer (.*);
-
-  romer_model #(.NOISE(0)) channel (
-    .azi, .az, .ree, .re, .x, .ls, .tre, .tr, .hd, .rng, .st,
-    .dc, .outp, .outn, .ovl
-  );
-
-  // Rising edges on whole ticks
-  initial begin
-    #(TICK);
-    forever begin
-      clk = 1'b1;
-      #(HALF) clk = 1'b0;
-      #(HALF);
-    end
-  end
+  romer_channel #(.NOISE(0)) channel (.*);
 
   // ------------------------------------------------------------------------------
   // Reference timing

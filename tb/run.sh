@@ -61,4 +61,4 @@ simulate() {
 
 simulate seq_reset_tb unknown_outputs
 simulate seq_tb sequence_failures
-simulate logic_tb failures model/romer.sv +params="$root/tests/cases/model_typical.params"
+simulate logic_tb failures model/romer.sv model/channel.sv +params="$root/tests/cases/model_typical.params"
