@@ -1,0 +1,45 @@
+transfer_low: 101-point static staircase in the low range
+* ------------------------------------------------------------------------------
+* transfer_low.sp  101-point static staircase in the low range
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/romer.spice
+.include $ROOT/spice/seq_cosim.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+* Conversion k holds dC = -25 + 0.5 k fF for k = 0 to 100. dC moves at tick 2
+* of each period, while PM is at VSS, so a plain step is safe there.
+.param dc_first=-25 dc_step=0.5 dc_last=100
+bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - {tp(1)+2*tick}) / {period}) + 1, 0), {dc_last})
+vrng  rngs  0 0
+rrng  rngs  RANGE 1k
+
+xsen  PM S1 S2 DC sensor cpar=2p
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* The last sample, of conversion 100, is taken at tick 18 of period 101
+.control
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range) i(vcu)
+tran 10n 1025u
+let valid = v(valid)
+let over = v(over)
+let vod = v(outp) - v(outn)
+let dc = v(dc)
+let range = v(range)
+wrdata wave.txt valid over vod dc range
+meas tran icu avg i(vcu) from=0.2u to=0.8u
+let cfu = -icu / 1e6
+echo "cf_unit $&cfu" > params.txt
+echo "vexc 0.9" >> params.txt
+.endc
+.end
