@@ -19,6 +19,7 @@ all: build
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/long.mk
 
 # ------------------------------------------------------------------------------
 # Leaf cells

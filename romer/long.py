@@ -136,29 +136,40 @@ def model_transfer(path, params, level):
 # Offset over mismatch samples
 # ------------------------------------------------------------------------------
 
-def offset_values(path, row="offset"):
-    """Per-sample values of one row from signoff's spec/values.csv, by sample number."""
+def offset_samples(folder, bench="offset", figure="vod_mv"):
+    """Per-sample figures from the post logs that signoff leaves in spec/BENCH/tt_sample_N."""
+    paths = sorted(Path(folder, "spec", bench).glob("tt_sample_*"))
+    values = {}
+    for path in paths:
+        match = re.fullmatch(r"tt_sample_(\d+)", path.name)
+        if not match:
+            raise LongError(f"{path}: not a sample folder")
+        log = path / "post.log"
+        if not log.is_file():
+            raise LongError(f"{log}: no such file")
+        found = re.findall(rf"(?m)^{figure}\s*=\s*(\S+)\s*$", log.read_text())
+        if len(found) != 1:
+            raise LongError(f"{log}: {len(found)} values of {figure}, expected one")
+        try:
+            values[int(match[1])] = float(found[0])
+        except ValueError:
+            raise LongError(f"{log}: {figure} is '{found[0]}'") from None
+    if not values:
+        raise LongError(f"{Path(folder, 'spec', bench)}: no mismatch sample")
+    return dict(sorted(values.items()))
+
+
+def judged_values(path, row):
+    """The values that signoff wrote for one row in spec/values.csv."""
     path = Path(path)
     if not path.is_file():
         raise LongError(f"{path}: no such file")
-    values = {}
     with open(path, newline="") as stream:
-        for line in csv.DictReader(stream):
-            if line.get("row") != row:
-                continue
-            match = re.search(r"sample[ _]?(\d+)", line.get("where", ""))
-            if not match:
-                raise LongError(f"{path}: a value of {row} at '{line.get('where')}' names no sample")
-            number = int(match[1])
-            if number in values:
-                raise LongError(f"{path}: sample {number} of {row} twice")
-            try:
-                values[number] = float(line["value"])
-            except (TypeError, ValueError):
-                raise LongError(f"{path}: sample {number} of {row} is '{line['value']}'") from None
-    if not values:
-        raise LongError(f"{path}: no value of {row}")
-    return dict(sorted(values.items()))
+        found = [line["value"] for line in csv.DictReader(stream) if line.get("row") == row]
+    try:
+        return [float(value) for value in found]
+    except ValueError:
+        raise LongError(f"{path}: a value of {row} is not a number") from None
 
 
 def offset_statistics(values):
@@ -428,14 +439,21 @@ def record_offset(name="offset"):
     run = load_run(name)
     records = timing(name, run, TRANSISTORS)
     try:
-        values = offset_values(BUILD / name / "spec" / "values.csv")
+        values = offset_samples(BUILD / name)
+        if sorted(values) != list(range(1, OFFSET_SAMPLES + 1)):
+            raise LongError(f"{len(values)} of {OFFSET_SAMPLES} samples gave an offset")
+        statistics = offset_statistics(values.values())
+
+        # the same samples that signoff judged: its mean plus and minus 3 sigma
+        judged = sorted(judged_values(BUILD / name / "spec" / "values.csv", "offset"))
+        ours = [statistics["mean_mv"] - 3 * statistics["sigma_mv"],
+                statistics["mean_mv"] + 3 * statistics["sigma_mv"]]
+        if len(judged) != 2 or not np.allclose(judged, ours, rtol=0, atol=1e-6):
+            raise LongError(f"signoff's mean plus and minus 3 sigma {judged} differ from the "
+                            f"samples' {ours}")
     except LongError as error:
-        reason = signoff_fault(name, "offset", run) if run.status else str(error)
+        reason = f"{error}; " + signoff_fault(name, "offset", run) if run.status else str(error)
         return [fault(name, run, reason)] + records
-    if sorted(values) != list(range(1, OFFSET_SAMPLES + 1)):
-        return [fault(name, run, f"{len(values)} of {OFFSET_SAMPLES} samples gave an offset; "
-                                 + signoff_fault(name, "offset", run))] + records
-    statistics = offset_statistics(values.values())
     write_table(RECORDS / "offset.csv", ("sample", "vod_mv"), list(values.items()), generated(run))
     figure = statistics["mean_3sigma_mv"]
     return [
