@@ -208,8 +208,12 @@ def git(repository, *words):
 
 
 def run_commit(folder, inputs, commit=None):
-    """The commit whose files the run read, checked against report.json's digests."""
-    repository = git(folder, "rev-parse", "--show-toplevel").decode().strip()
+    """The commit whose files the run read, checked against report.json's digests.
+
+    A run folder outside any repository is taken as the project's own.
+    """
+    inside = subprocess.run(["git", "-C", str(folder), "rev-parse", "--show-toplevel"], capture_output=True)
+    repository = inside.stdout.decode().strip() if inside.returncode == 0 else str(ROOT)
     commit = commit or git(repository, "rev-parse", "--short", "HEAD").decode().strip()
     for path, digest in sorted(inputs.items()):
         if path.startswith("build/"):
