@@ -664,6 +664,9 @@ def record_step(name):
         return step.record()
     except LongError as error:
         return [not_run(name, step.view, str(error))]
+    except (PostError, WaveError, S.SampleError, OSError, KeyError, ValueError) as error:
+        return [Record(name, "run", "", "", "", f"failed: {type(error).__name__}: {error}", step.view, "tt",
+                       Run("make long", commit(), now()))]
 
 
 def simulate_step(name):

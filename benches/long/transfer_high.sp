@@ -13,9 +13,11 @@ transfer_high: 101-point static staircase in the high range
 * ------------------------------------------------------------------------------
 
 * Conversion k holds dC = -100 + 2 k fF for k = 0 to 100. dC moves at tick 2
-* of each period, while PM is at VSS, so a plain step is safe there.
+* of each period, while PM is at VSS, so a plain step is safe there. ngspice
+* puts a brace expression into a B source without parentheses, so the step
+* time is wrapped in its own.
 .param dc_first=-100 dc_step=2 dc_last=100
-bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - {tp(1)+2*tick}) / {period}) + 1, 0), {dc_last})
+bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - ({tp(1)+2*tick})) / {period}) + 1, 0), {dc_last})
 * RANGE rises with the supply, so the first conversion is in the high range
 vrng  rngs  0 pwl(0 0 {tramp} {vdd})
 rrng  rngs  RANGE 1k
