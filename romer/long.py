@@ -64,7 +64,10 @@ def grid(level):
 
 
 def staircase(held):
-    """The last held sample at each dC of the grid, in the one range of the run."""
+    """The last held sample at each dC of the grid, in the one range of the run.
+
+    A leading conversion at the first dC, the first after reset, is so left out.
+    """
     levels = {s.range for s in held}
     if len(levels) != 1:
         raise LongError(f"samples of {len(levels)} ranges in a one-range run")

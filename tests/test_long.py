@@ -90,6 +90,25 @@ def test_transfer_sees_a_factor_of_two_and_a_swapped_sign(tmp_path):
     assert L.transfer(folder, VDD)["sens_err_pct"] == pytest.approx(-200, abs=1e-6)
 
 
+def test_transfer_of_a_stuck_output_is_missed(tmp_path):
+    folder = write_wave(tmp_path / "stuck", bent_staircase(0, gain=0.0))
+    figures = L.transfer(folder, VDD)
+    assert figures["sens_err_pct"] == pytest.approx(-100, abs=1e-6)
+    assert L.within(figures["sens_err_pct"], -L.SENS_LIMIT, L.SENS_LIMIT) == "missed"
+
+
+def test_transfer_leaves_out_the_first_conversion_after_reset(tmp_path):
+    schedule = [(-25, 0)] + [(x, 0) for x in np.linspace(-25, 25, 101)]
+    table = synthetic(schedule, gain=1.01, step=80e-9)
+    first = S.held_samples(table, VDD)[0]
+    inside = (table["time"] >= first.time - 0.5 * S.TICK) & (table["time"] < first.time + 19.5 * S.TICK)
+    table["vod"][inside] += 0.001
+    figures = L.transfer(write_wave(tmp_path / "run", table), VDD)
+    assert figures["points"] == 101
+    assert figures["sens_err_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_transfer_fails_on_a_missing_point(tmp_path):
     table = synthetic([(x, 0) for x in np.linspace(-25, 25, 101) if x != 10], step=80e-9)
     with pytest.raises(L.LongError, match="no held sample at 1 points"):

@@ -12,12 +12,13 @@ transfer_high: 101-point static staircase in the high range
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* Conversion k holds dC = -100 + 2 k fF for k = 0 to 100. dC moves at tick 2
-* of each period, while PM is at VSS, so a plain step is safe there. ngspice
-* puts a brace expression into a B source without parentheses, so the step
-* time is wrapped in its own.
+* Conversion k holds dC = -100 + 2 (k - 1) fF for k = 1 to 101. Conversion 0,
+* the first after reset, lands about 1 mV off the line, so it holds -100 fF
+* too and is left out. dC moves at tick 2 of each period, while PM is at VSS,
+* so a plain step is safe there. ngspice puts a brace expression into a B
+* source without parentheses, so the step time is wrapped in its own.
 .param dc_first=-100 dc_step=2 dc_last=100
-bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - ({tp(1)+2*tick})) / {period}) + 1, 0), {dc_last})
+bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - ({tp(2)+2*tick})) / {period}) + 1, 0), {dc_last})
 * RANGE rises with the supply, so the first conversion is in the high range
 vrng  rngs  0 pwl(0 0 {tramp} {vdd})
 rrng  rngs  RANGE 1k
@@ -28,12 +29,12 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* The last sample, of conversion 100, is taken at tick 18 of period 101
+* The last sample, of conversion 101, is taken at tick 18 of period 102
 .control
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(over) v(outp) v(outn) v(dc) v(range) i(vcu)
-tran 10n 1025u
+tran 10n 1035u
 let valid = v(valid)
 let over = v(over)
 let vod = v(outp) - v(outn)
