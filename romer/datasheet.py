@@ -456,7 +456,8 @@ def records_table(records):
             value = number(float(value))
         except ValueError:
             pass
-        rows.append([f"{row['record']} {row['figure']}".replace(" run", ""), value or "--", row["unit"],
+        name = row["record"] if row["figure"] == "run" else f"{row['record']} {row['figure']}"
+        rows.append([name, value or "--", row["unit"],
                      row["limit"], row["status"], row["view"], row["corner"], row["commit"]])
     return simple_table(["Record", "Value", "Unit", "Limit", "Status", "View", "Corner", "Commit"], rows)
 
