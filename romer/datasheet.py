@@ -9,6 +9,7 @@ import json
 import re
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -375,11 +376,16 @@ def replace_section(text, name, body):
     return pattern.sub(lambda _: f"{start}\n\n{body.strip()}\n\n{end}", text, count=1)
 
 
+def paragraph(text, indent=""):
+    return textwrap.fill(text, 78, initial_indent=indent, subsequent_indent=indent,
+                         break_long_words=False, break_on_hyphens=False)
+
+
 def figure(path, caption, width=None):
     lines = [f".. figure:: {Path(path).relative_to(DOCUMENT.parent).as_posix()}"]
     if width:
         lines.append(f"   :width: {width}")
-    lines += ["", f"   {caption}"]
+    lines += ["", paragraph(caption, "   ")]
     return "\n".join(lines)
 
 
@@ -444,6 +450,15 @@ def load_records(folder):
     if not rows or not needed <= set(rows[0]):
         raise DatasheetError(f"{path}: no rows, or a header without {', '.join(sorted(needed))}")
     return LongRecords(rows)
+
+
+def records_runs(records):
+    runs = {}
+    for row in records.rows:
+        runs.setdefault(row["record"], f"``{row['command']}`` on commit {row['commit']}, {row['date']}")
+    lines = ["The runs of the records are listed below.", ""]
+    lines += [paragraph(f"{record}: {words}", "  ").replace("  ", "- ", 1) for record, words in runs.items()]
+    return "\n".join(lines)
 
 
 def records_table(records):
@@ -653,8 +668,8 @@ def spectrum_section(records, path):
     if not table.is_file():
         rows = records.of("model_spectrum")
         reason = rows[0]["status"] if rows else "not run"
-        return (f"The model's output spectrum is not run yet ({reason}). It will be the spectrum of a "
-                "500 Hz, 20 fF tone in the low range over 20000 conversions, from ``make long``.")
+        return paragraph(f"The model's output spectrum is not run yet ({reason}). It will be the spectrum "
+                         "of a 500 Hz, 20 fF tone in the low range over 20000 conversions, from ``make long``.")
     data = read_long_table(table, ("frequency_hz", "level_dbfs"))
     plt = pyplot()
     chart, axis = plt.subplots(figsize=(7, 3.2))
@@ -693,16 +708,16 @@ def generate(folder, config=CONFIG, commit=None, document=DOCUMENT):
     text = (ROOT / document).read_text()
 
     sections = {
-        "run": (f"The figures come from {run.words()}, which ended SIGNOFF {run.verdict}. The view is what "
-                "was simulated: the extraction of the drawn core with every other cell as its schematic "
-                "(extracted core), the schematic alone, the gates or the RTL of the sequencer, or the "
-                "model."),
+        "run": paragraph(f"The figures come from {run.words()}, which ended SIGNOFF {run.verdict}. The view "
+                         "is what was simulated: the extraction of the drawn core with every other cell as its "
+                         "schematic (extracted core), the schematic alone, the gates or the RTL of the "
+                         "sequencer, or the model."),
         "ports": ports_table(ROOT / TOP),
         "corners": corners_table(corners),
         "characteristics": simple_table(
             ["Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "View", "Status"],
             characteristics(rows, run, names)),
-        "long": records_table(records),
+        "long": records_table(records) + "\n\n" + records_runs(records),
         "transfer": figure(FIGURES / "transfer.png", transfer_plot(records, ROOT / FIGURES / "transfer.png")),
         "noise": figure(FIGURES / "noise.png", noise_plot(run, names, ROOT / FIGURES / "noise.png")),
         "range": figure(FIGURES / "range.png", range_plot(run, corners, ROOT / FIGURES / "range.png")),
