@@ -268,6 +268,7 @@ class Run:
     wall_s: float = None
     cpu_s: float = None
     status: int = None
+    reason: str = ""
 
     def words(self):
         return f"{self.command}, commit {self.commit}, {self.date}"
@@ -331,7 +332,8 @@ def execute(name, command):
     start = time.monotonic()
     with open(BUILD / f"{name}.log", "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        # wait4 counts the CPU time of every process below the command
+        # wait4 counts the CPU time of every process below the command. The
+        # status goes back to Popen, which would otherwise wait a second time.
         _, status, usage = os.wait4(process.pid, 0)
     run.wall_s = time.monotonic() - start
     run.cpu_s = usage.ru_utime + usage.ru_stime
@@ -661,9 +663,12 @@ def write_records(path, names, records):
 
 def record_step(name):
     step = STEPS[name]
-    if step.model and (missing := model_missing()):
+    if step.model and model_missing():
         return [not_run(name, step.view, "the model is not built")]
     try:
+        run = load_run(name)
+        if run.reason:
+            return [fault(name, run, run.reason, step.view)]
         return step.record()
     except LongError as error:
         return [not_run(name, step.view, str(error))]
@@ -673,13 +678,18 @@ def record_step(name):
 
 
 def simulate_step(name):
+    """Simulate one step. A step that cannot start leaves its reason in place of
+    its run, so that an older run is never recorded again."""
     step = STEPS[name]
     if step.model and model_missing():
         return
+    run_file(name).unlink(missing_ok=True)
     try:
         step.simulate()
     except LongError as error:
-        print(f"long: {name}: {error}", file=sys.stderr)
+        BUILD.mkdir(parents=True, exist_ok=True)
+        run = Run("make long", commit(), now(), reason=str(error))
+        run_file(name).write_text(json.dumps(run.__dict__, indent=1) + "\n")
 
 
 def simulate(names):

@@ -317,3 +317,17 @@ def test_offset_record_against_signoff(place):
         f'offset,"tt, 3sigma of 100 samples",{low + 1},mV,schematic\n'
         f'offset,"tt, 3sigma of 100 samples",{high},mV,schematic\n')
     assert L.record_offset()[0].status.startswith("failed: signoff's mean plus and minus 3 sigma")
+
+
+def test_a_step_that_cannot_start_is_not_recorded_from_an_older_run(place, monkeypatch):
+    run_json(place, "model_transfer_low", 0)
+    monkeypatch.setattr(L, "model_missing", lambda: [])
+
+    def no_params():
+        raise L.LongError("0 model.params in build/long/model, expected one from the model bench")
+
+    monkeypatch.setattr(L, "model_params", no_params)
+    L.simulate_step("model_transfer_low")
+    records = L.record_step("model_transfer_low")
+    assert len(records) == 1
+    assert records[0].status == "failed: 0 model.params in build/long/model, expected one from the model bench"
