@@ -13,10 +13,11 @@ transfer_high: 101-point static staircase in the high range
 * ------------------------------------------------------------------------------
 
 * Conversion k holds dC = -100 + 2 (k - 1) fF for k = 1 to 101. Conversion 0,
-* the first after reset, lands about 1 mV off the line, so it holds -100 fF
-* too and is left out. dC moves at tick 2 of each period, while PM is at VSS,
-* so a plain step is safe there. ngspice puts a brace expression into a B
-* source without parentheses, so the step time is wrapped in its own.
+* the first after reset, lands off the line (0.9 mV in the low range at tt),
+* so it holds -100 fF too and is left out. dC moves at tick 2 of each
+* period, while PM is at VSS, so a plain step is safe there. ngspice puts a
+* brace expression into a B source without parentheses, so the step time is
+* wrapped in its own.
 .param dc_first=-100 dc_step=2 dc_last=100
 bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - ({tp(2)+2*tick})) / {period}) + 1, 0), {dc_last})
 * RANGE rises with the supply, so the first conversion is in the high range
