@@ -20,6 +20,7 @@ all: build
 include mk/seq.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/long.mk
 
 # ------------------------------------------------------------------------------
 # Leaf cells
