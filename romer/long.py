@@ -5,7 +5,6 @@
 import argparse
 import csv
 import json
-import math
 import os
 import re
 import subprocess
@@ -17,7 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cli
+from . import cli, modelbench
+from . import spectrum as tones
 from . import samples as S
 from .post import PostError, read_params, wave
 from .wave import WaveError
@@ -47,7 +47,8 @@ TONE_CONVERSIONS = 20000
 TONE_SETTLE = 8
 SPECTRUM_GROUP = 4
 
-MODEL_SOURCES = ("model/romer.sv", "model/static_tb.sv", "model/tone_tb.sv", "romer/modelbench.py")
+MODEL_SOURCES = ("model/romer.sv", "model/channel.sv", "model/static_tb.sv", "model/tone_tb.sv",
+                 "romer/modelbench.py")
 
 
 class LongError(RuntimeError):
@@ -194,25 +195,15 @@ def offset_statistics(values):
 # ------------------------------------------------------------------------------
 
 def spectrum(vod, tone_bin):
-    """Single-sided spectrum in dB of a 0.8 V sine, and the SNDR over 0 to FS/2.
-
-    The record must be coherent, with the tone in bin tone_bin. DC is left out
-    of the noise and distortion.
-    """
-    vod = np.asarray(vod, dtype=float)
-    count = len(vod)
-    if count < 2 * tone_bin + 2 or not np.all(np.isfinite(vod)):
-        raise LongError(f"a record of {count} samples cannot hold the tone in bin {tone_bin}")
-    amplitude = np.abs(np.fft.rfft(vod - np.mean(vod))) / count
-    power = 2 * amplitude ** 2
+    """Power of each bin, DC left out, and the SNDR over 0 to FS/2 of a
+    coherent record whose tone lies in bin tone_bin."""
+    try:
+        power = tones.power_spectrum(vod)
+        sndr = tones.sndr_db(vod, FS, tone_bin * FS / len(vod), FS / 2)
+    except tones.SpectrumError as error:
+        raise LongError(str(error)) from None
     power[0] = 0.0
-    if count % 2 == 0:
-        power[-1] /= 2
-    signal = power[tone_bin]
-    rest = np.sum(power) - signal
-    if signal <= 0 or rest <= 0:
-        raise LongError("the spectrum has no tone or no noise, so its SNDR is not defined")
-    return power, 10 * math.log10(signal / rest)
+    return power, sndr
 
 
 def grouped(power, group, fs):
@@ -534,7 +525,7 @@ def icarus(name, bench, plusargs):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{bench}.vvp"
-    build = ["iverilog", "-g2012", "-o", str(binary), "rtl/seq.sv", "model/romer.sv", f"model/{bench}.sv"]
+    build = ["iverilog", "-g2012", "-o", str(binary)] + list(modelbench.MODEL_SOURCES) + [f"model/{bench}.sv"]
     done = subprocess.run(build, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise LongError(f"iverilog failed on {bench}: {done.stderr.strip()[:200]}")
