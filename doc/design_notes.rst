@@ -519,3 +519,33 @@ terms take 0.03 to 0.06% from VEXC/Cf, while the whole channel sits 0.47 to
 injection of the vout switches and the coupling of the drawn bank (design
 note 9.6). These are not in the model's equations, and the agreement row
 holds them within its 2%.
+
+12. Long sweeps
+===============
+
+The figures of this section come from the runs of ``make long`` named in
+doc/long/records.csv, on the extracted core at tt, and from the CI run of
+commit 49a2a56 for the transfer bench.
+
+12.1 dC moved inside the first conversion
+-----------------------------------------
+
+The first 101-point staircase was recorded as failed, because the sample
+reader found dC moving during a conversion. The step times are brace
+expressions inside a B source, and ngspice inserts such an expression without
+parentheses, so ``time - {a+b}`` became ``time - a + b``. The long decks now
+wrap every expression in parentheses.
+
+12.2 First conversion after reset and after a range change
+----------------------------------------------------------
+
+The first sample after reset lies 0.9 mV (0.12% FS) off the line of the other
+100 points at tt, although VALID already waits one period. In the CI transfer
+bench the largest residual at every corner is the first point of a range,
+0.089 to 0.134% FS in the low range (the first after reset) and 0.037 to
+0.063% FS in the high range (the first after the range change), while every
+other point stays within 0.009% FS. The long staircases therefore hold one
+settling conversion that is left out of their 101 points (0.0106% FS low and
+0.0094% FS high). The CI transfer bench keeps its 11 points, so its rows
+inl_low and inl_high include that first sample and read high. Its cause has
+not been traced.

@@ -60,7 +60,9 @@ Every figure below comes from the run of CI in a clean clone on commit 5066875 (
 | Sequencer: self-checking testbench, unknown outputs after reset (sequence_bench, logic_reset) | 0 | 0 | | RTL | met |
 | Sequencer: routing violations, setup and hold slack at slow and fast corners with a 5% derate (flow_route, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 9.38 ns, 0.085 ns | | gates, routed | met |
 | Area of the drawn core (area, stretch) | reported | 13,453 µm² | | layout | reported |
-| Model agreement and the bench around the model (model_agree, logic_bench) | ±2%, 0 | | | | not built, pending |
+| Model's low-range sensitivity against the transistors, parameters from block runs at the same corner (model_agree) | ±2% | +0.57% | ff_hot | model against core extracted | met |
+| SNDR of the model alone, 500 Hz 20 fF tone, low range, 0 to 50 kHz (model_sndr, stretch) | reported | 33.2 dB | ss_hot | model | reported |
+| Self-checking testbench of the sequencer driving the model (logic_bench) | 0 | 0 | | RTL and model at tt parameters | met |
 
 The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). Its planted slip (a Cf unit moved to the other side's sense node) fails LVS, and the planted start-up device tied off fails the startup row. The list of everything not met or not built is `signoff/pending`. The transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time in that run, about 6 s a period.
 
@@ -94,6 +96,10 @@ The make targets are listed below.
 | `make layout` | the core drawn, then its DRC and LVS through signoff |
 | `make post` | the core extracted, then its bench at every corner |
 | `make layout-png` | the layout plot doc/ctcore_layout.png |
+| `make model` | the channel model and its two testbenches in Icarus, and the model linted in Verilator |
+| `make long` | the long sweeps outside CI: 101-point transfers of both ranges, the offset over 100 mismatch samples, the model bench at tt, the model's 101-point transfers and its tone spectrum, recorded in doc/long (`LONG_STEPS="..."` runs some of them) |
+| `make long-record` | the records of doc/long again from the run folders in build/long, with no simulation |
+| `make datasheet` | the tables and plots of doc/datasheet.rst from the last `signoff run signoff/romer.toml` (`SIGNOFF_RUN=folder`, default build/signoff/romer) and doc/long |
 | `make test` | everything above that CI needs, then signoff |
 
 ## 4. Ports
@@ -122,8 +128,9 @@ An input beyond full scale is flagged by OVER once its estimate passes the compa
 | `xschem/` | leaf cells: bias, ota_fd, ctcore, ctdrv, ovd, shbuf, shsw |
 | `spice/` | the levels above them: ca, sh, romer with their route estimates, and the sequencer under d_cosim |
 | `layout/` | the Magic script that draws ctcore, and its plot script |
-| `rtl/`, `tb/`, `flow/` | the sequencer, its testbenches and its flow script |
-| `benches/` | ngspice decks of the signoff rows and of the blocks, and the crossing configuration |
+| `rtl/`, `tb/`, `flow/` | the sequencer, its testbenches (with the logic bench around the model) and its flow script |
+| `model/` | the real-number channel model, the channel of sequencer and model on the clock, and the static and tone testbenches |
+| `benches/` | ngspice decks of the signoff rows and of the blocks, the model bench's block decks in benches/model, the long staircases in benches/long, and the crossing and long configurations |
 | `romer/`, `tests/` | measurement code and its tests, with known-answer tables in tests/cases and planted faults in tests/faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes and the layout plot |
+| `doc/` | datasheet with its plots, design review, design notes, the layout plot, and the records of the long sweeps in doc/long |
