@@ -221,23 +221,10 @@ def grouped(power, group, fs):
 # ------------------------------------------------------------------------------
 
 def read_columns(path, width):
-    path = Path(path)
-    if not path.is_file():
-        raise LongError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != width:
-            raise LongError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-        try:
-            rows.append([float(word) for word in fields])
-        except ValueError:
-            raise LongError(f"{path}:{number}: not a number") from None
-    if not rows:
-        raise LongError(f"{path}: no rows")
-    return np.array(rows)
+    try:
+        return modelbench.read_rows(path, width)
+    except modelbench.BenchError as error:
+        raise LongError(str(error)) from None
 
 
 def write_table(path, names, rows, note):
