@@ -488,9 +488,9 @@ few mV.
 =================
 
 The figures of this section come from ``signoff sim signoff/romer.toml model
---corner C`` on commits 1a24d8a (ss_cold, ff_hot), 9392044 (ss_hot) and
-d02f152 (tt), with the core's extraction in the static run and the block
-runs.
+--corner C`` on commits 1a24d8a and 9392044 while the bench was built, and
+from the CI run of commit 5fb5835, with the core's extraction in the static
+run and the block runs.
 
 11.1 Hold gain run stalled at ss_hot
 ------------------------------------
@@ -512,8 +512,8 @@ loop bench runs ``ac lin 3 100 300`` and reads the 100 Hz row.
 11.3 What the model leaves out
 ------------------------------
 
-The model runs high of the transistors by 0.42 to 0.57% at every corner
-(tt +0.47, ss_cold +0.45, ss_hot +0.42 and ff_hot +0.57%). Its own gain
+In the CI run the model runs high of the transistors by 0.42 to 0.52% at
+every corner (tt +0.47, ss_cold +0.45, ss_hot +0.42 and ff_hot +0.52%). Its own gain
 terms take 0.03 to 0.06% from VEXC/Cf, while the whole channel sits 0.47 to
 0.60% below it, the share of the input common-mode shift, the charge
 injection of the vout switches and the coupling of the drawn bank (design

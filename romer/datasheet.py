@@ -676,7 +676,7 @@ def spectrum_section(records, path):
     axis.semilogx(data[:, 0], data[:, 1], linewidth=0.6)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dB of a 0.8 V sine")
-    save(plt, chart, path)
+    save(plt, chart, ROOT / path)
     sndr = [row for row in records.of("model_spectrum") if row["figure"] == "sndr_db"]
     words = f" The SNDR is {number(float(sndr[0]['value']))} dB." if sndr else ""
     caption = (f"Spectrum of the model's output for a 500 Hz, 20 fF tone in the low range, power summed over "
@@ -722,7 +722,7 @@ def generate(folder, config=CONFIG, commit=None, document=DOCUMENT):
         "noise": figure(FIGURES / "noise.png", noise_plot(run, names, ROOT / FIGURES / "noise.png")),
         "range": figure(FIGURES / "range.png", range_plot(run, corners, ROOT / FIGURES / "range.png")),
         "overload": figure(FIGURES / "overload.png", overload_plot(run, corners, ROOT / FIGURES / "overload.png")),
-        "spectrum": spectrum_section(records, ROOT / FIGURES / "spectrum.png"),
+        "spectrum": spectrum_section(records, FIGURES / "spectrum.png"),
         "layout": layout_section(),
     }
     for name, body in sections.items():

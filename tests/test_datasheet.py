@@ -173,3 +173,16 @@ def test_a_missing_record_fails(tmp_path):
     (tmp_path / "records.csv").write_text("# note\nrecord,figure\n")
     with pytest.raises(D.DatasheetError, match="header"):
         D.load_records(tmp_path)
+
+
+def test_spectrum_section_names_its_plot_from_the_document(tmp_path, monkeypatch):
+    project = Path(__file__).resolve().parents[1]
+    shutil.copytree(project / "doc" / "long", tmp_path / "doc" / "long")
+    (tmp_path / "doc" / "datasheet").mkdir()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(D, "ROOT", tmp_path)
+    records = D.load_records(tmp_path / "doc" / "long")
+    text = D.spectrum_section(records, D.FIGURES / "spectrum.png")
+    assert text.startswith(".. figure:: datasheet/spectrum.png")
+    assert "The SNDR is" in text
+    assert (tmp_path / "doc" / "datasheet" / "spectrum.png").is_file()

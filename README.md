@@ -24,7 +24,7 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 ## 1. Results
 
-Every figure below comes from the run of CI in a clean clone on commit 5066875 (`.ci/run` with an empty HOME), which took 12 min 47 s of wall time on 8 cores and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF OPEN for `signoff/romer.toml`. A second run on commit 49a2a56, after the core bench's parameter reader and the pending list changed, took 14 min 19 s, ended the same way, and gave every figure of both configurations unchanged. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates or RTL. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
+Every figure below comes from the run of CI in a clean clone on commit 5fb5835 (`.ci/run` with an empty HOME), which took 19 min 4 s of wall time on 8 cores and ended SIGNOFF PASS for both `signoff/ctcore.toml` and `signoff/romer.toml`. The four planted faults were caught in that run: the start-up device tied off by the startup row, the swapped range driver by model_agree (+301.5 to +301.9%), the overloaded period that still tracks by logic_bench (9 failures), and the Cf unit moved to the other side by LVS of the core. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates, RTL or model. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from the same run, and the long sweeps of `make long`.
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -60,11 +60,11 @@ Every figure below comes from the run of CI in a clean clone on commit 5066875 (
 | Sequencer: self-checking testbench, unknown outputs after reset (sequence_bench, logic_reset) | 0 | 0 | | RTL | met |
 | Sequencer: routing violations, setup and hold slack at slow and fast corners with a 5% derate (flow_route, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 9.38 ns, 0.085 ns | | gates, routed | met |
 | Area of the drawn core (area, stretch) | reported | 13,453 µm² | | layout | reported |
-| Model's low-range sensitivity against the transistors, parameters from block runs at the same corner (model_agree) | ±2% | +0.57% | ff_hot | model against core extracted | met |
+| Model's low-range sensitivity against the transistors, parameters from block runs at the same corner (model_agree) | ±2% | +0.52% | ff_hot | model against core extracted | met |
 | SNDR of the model alone, 500 Hz 20 fF tone, low range, 0 to 50 kHz (model_sndr, stretch) | reported | 33.2 dB | ss_hot | model | reported |
 | Self-checking testbench of the sequencer driving the model (logic_bench) | 0 | 0 | | RTL and model at tt parameters | met |
 
-The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). Its planted slip (a Cf unit moved to the other side's sense node) fails LVS, and the planted start-up device tied off fails the startup row. The list of everything not met or not built is `signoff/pending`. The transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time in that run, about 6 s a period.
+The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). The list of everything not met is `signoff/pending`, which holds the stretch noise row alone. In that run the simulations of the rows took 814 s and the planted faults 279 s. In the CI run of commit 5066875 the transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time, about 6 s a period, and the model bench takes about 2 min 20 s a corner (`signoff sim ... model`, commit d02f152).
 
 The layout of the core is shown below (`make layout-png`, from the drawn GDS): the Cf banks and their dummy ring at the top, the switch rows in the middle, and the C_CLS arrays at the bottom.
 
