@@ -24,7 +24,7 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 ## 1. Results
 
-Every figure below comes from the run of CI in a clean clone on commit 5fb5835 (`.ci/run` with an empty HOME), which took 19 min 4 s of wall time on 8 cores and ended SIGNOFF PASS for both `signoff/ctcore.toml` and `signoff/romer.toml`. The four planted faults were caught in that run: the start-up device tied off by the startup row, the swapped range driver by model_agree (+301.5 to +301.9%), the overloaded period that still tracks by logic_bench (9 failures), and the Cf unit moved to the other side by LVS of the core. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates, RTL or model. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from the same run, and the long sweeps of `make long`.
+Every figure below comes from the run of CI in a clean clone on commit 5fb5835 (`.ci/run` with an empty HOME), which took 19 min 4 s of wall time on 8 cores and ended SIGNOFF PASS for both `signoff/ctcore.toml` and `signoff/romer.toml`. A second run on commit 054dc6a, after the datasheet's generator was mended, took 16 min 30 s, ended SIGNOFF PASS for both, and gave every figure of spec/values.csv unchanged. The four planted faults were caught in that run: the start-up device tied off by the startup row, the swapped range driver by model_agree (+301.5 to +301.9%), the overloaded period that still tracks by logic_bench (9 failures), and the Cf unit moved to the other side by LVS of the core. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates, RTL or model. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from the same run, and the long sweeps of `make long`.
 
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
