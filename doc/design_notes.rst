@@ -487,18 +487,20 @@ few mV.
 11. Channel model
 =================
 
-The figures of this section come from ``signoff sim signoff/romer.toml model
---corner C`` on commits 1a24d8a and 9392044 while the bench was built, and
-from the CI run of commit 5fb5835, with the core's extraction in the static
-run and the block runs.
+The figures of this section come from model bench runs (``signoff sim
+signoff/romer.toml model --corner C``) while the bench was built, and from the
+CI run of commit 5fb5835. The core is extracted in the static run and in the
+block runs, and every other cell is its schematic.
 
 11.1 Hold gain run stalled at ss_hot
 ------------------------------------
 
 The first model bench took the hold gain from benches/sh_check.sp, whose
-spare buffer closes its loop through a 1e12 H inductor for the AC gain. At
-ss_hot that transient ran for more than five minutes of CPU against 7 s at
-tt, and the same deck without the spare buffer ran in 5 s. The hold gain now
+spare buffer closes its loop through a 1e12 H inductor for the AC gain. In
+the model bench at ss_hot on commit 1a24d8a that transient ran for more than
+five minutes of CPU, against about 7 s in the bench's first run at tt, before
+its first commit. A hand run of the same ss_hot deck in a scratch folder,
+with the spare buffer deleted, took 5 s. The hold gain now
 has its own deck, benches/model/hold.sp, which shares the stimulus with
 sh_check through benches/sh_hold.spice and leaves the spare buffer out.
 
@@ -513,19 +515,33 @@ loop bench runs ``ac lin 3 100 300`` and reads the 100 Hz row.
 ------------------------------
 
 In the CI run the model runs high of the transistors by 0.42 to 0.52% at
-every corner (tt +0.47, ss_cold +0.45, ss_hot +0.42 and ff_hot +0.52%). Its own gain
-terms take 0.03 to 0.06% from VEXC/Cf, while the whole channel sits 0.47 to
-0.60% below it, the share of the input common-mode shift, the charge
-injection of the vout switches and the coupling of the drawn bank (design
-note 9.6). These are not in the model's equations, and the agreement row
-holds them within its 2%.
+every corner (tt +0.47, ss_cold +0.45, ss_hot +0.42 and ff_hot +0.52%). The
+model's own gain terms take 0.05 to 0.09% from VEXC/Cf, while the whole
+channel sits 0.46 to 0.60% below it. The model's equations leave out the
+input common-mode shift, the charge injection of the vout switches and the
+coupling of the drawn bank (design note 9.6), and the difference is taken to
+come from these. How it splits between them was not measured.
+
+11.4 Slips in the bench's own code
+----------------------------------
+
+Three slips of the model bench's code stopped its first runs, and each now
+stops with a message where it would have failed. The deck inliner followed
+only includes written with $ROOT, so spice/romer.spice's relative include of
+ca.spice was not found. The sample rate was taken as 1/(32 x 312.5 ns), which
+rounds to just under 100 kHz, so the 50 kHz band was refused as above half
+the rate. It is now the noise bench's 100 kHz. The datasheet's spectrum plot
+was named by an absolute path that the figure directive could not make
+relative, and a test now builds that section.
 
 12. Long sweeps
 ===============
 
 The figures of this section come from the runs of ``make long`` named in
-doc/long/records.csv, on the extracted core at tt, and from the CI run of
-commit 49a2a56 for the transfer bench.
+doc/long/records.csv and from the 101-point transfer_low run on commit
+ac19a89, whose record the later run replaced, all on the extracted core at
+tt. The transfer bench figures come from the CI run of commit 49a2a56 and
+are the same in the CI run of 5fb5835.
 
 12.1 dC moved inside the first conversion
 -----------------------------------------

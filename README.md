@@ -64,7 +64,7 @@ Every figure below comes from the run of CI in a clean clone on commit 5fb5835 (
 | SNDR of the model alone, 500 Hz 20 fF tone, low range, 0 to 50 kHz (model_sndr, stretch) | reported | 33.2 dB | ss_hot | model | reported |
 | Self-checking testbench of the sequencer driving the model (logic_bench) | 0 | 0 | | RTL and model at tt parameters | met |
 
-The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). The list of everything not met is `signoff/pending`, which holds the stretch noise row alone. In that run the simulations of the rows took 814 s and the planted faults 279 s. In the CI run of commit 5066875 the transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time, about 6 s a period, and the model bench took 2 min 17 s of wall time at ss_hot (`signoff sim signoff/romer.toml model --corner ss_hot`, commit 9392044).
+The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). The list of everything not met is `signoff/pending`, which holds the stretch noise row alone. In that run the simulations of the rows took 814 s and the planted faults 279 s. In the CI run of commit 5066875 the transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time, about 6 s a period, and the model bench took 2 min 17 s of wall time at ss_hot (`signoff sim signoff/romer.toml model --corner ss_hot`, on the work tree that became commit 9392044).
 
 The layout of the core is shown below (`make layout-png`, from the drawn GDS): the Cf banks and their dummy ring at the top, the switch rows in the middle, and the C_CLS arrays at the bottom.
 
