@@ -19,12 +19,14 @@ set_load 0.05 [all_outputs]
 set_max_delay 10 -ignore_clock_latency -from [get_ports {rst_n range}]
 set_false_path -hold -from [get_ports {rst_n range}]
 
-# OVL passes the overload comparator's latch a few ns after st rises on a
-# rising edge, keeps its level until the next strobe, and is taken by the
-# falling edge half a tick later. 20 ns covers st's clock to output, the latch
+# OVL and OVLV pass the overload comparators' latches a few ns after st rises
+# on a rising edge and are taken by falling edges while st is high. In the
+# level shift they follow the comparators and may move at any time; the
+# falling edge that takes them then waits one edge longer, so a late move
+# costs half a tick of reaction. 20 ns covers st's clock to output, the latch
 # and the route.
-set_input_delay -max 20 -clock clk [get_ports ovl]
-set_input_delay -min 0  -clock clk [get_ports ovl]
+set_input_delay -max 20 -clock clk [get_ports {ovl ovlv}]
+set_input_delay -min 0  -clock clk [get_ports {ovl ovlv}]
 
 # Phase outputs to the analog cells
 set_output_delay -max 0 -clock clk [all_outputs]

@@ -23,13 +23,15 @@ foreach pattern {sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe*} {
 set pins {
   module seq_pins (
     inout  VDD, VSS,
-    input  CLK, RST_N, RANGE, OVL,
-    output AZI, AZ, REE, RE, X, LS, TRE, TR, HD, VALID, RNG, ST, OVER
+    input  CLK, RST_N, RANGE, OVL, OVLV,
+    output AZI, AZ, REE, RE, X, LS, TREA, TRA, HDEA, HDA, TREB, TRB, HDEB, HDB,
+    output VALID, RNG, ST, OVER
   );
     seq core (
-      .clk (CLK), .rst_n (RST_N), .range (RANGE), .ovl (OVL),
+      .clk (CLK), .rst_n (RST_N), .range (RANGE), .ovl (OVL), .ovlv (OVLV),
       .azi (AZI), .az (AZ), .ree (REE), .re (RE), .x (X), .ls (LS),
-      .tre (TRE), .tr (TR), .hd (HD), .valid (VALID), .rng (RNG),
+      .tre_a (TREA), .tr_a (TRA), .hde_a (HDEA), .hd_a (HDA), .tre_b (TREB),
+      .tr_b (TRB), .hde_b (HDEB), .hd_b (HDB), .valid (VALID), .rng (RNG),
       .st (ST), .over (OVER)
     );
   endmodule
@@ -103,7 +105,7 @@ write_spice -neg VSS -pos VDD $build/seq_gates.spice
 set handle [open $build/seq_gates.spice r]
 set text [read $handle]
 close $handle
-set order "VDD VSS CLK RST_N RANGE OVL AZI AZ REE RE X LS TRE TR HD VALID RNG ST OVER"
+set order "VDD VSS CLK RST_N RANGE OVL OVLV AZI AZ REE RE X LS TREA TRA HDEA HDA TREB TRB HDEB HDB VALID RNG ST OVER"
 if {![regexp -line {^\.SUBCKT seq (.*)$} $text -> written] || $written ne $order} {
   file delete $build/seq_gates.spice
   error "seq_gates.spice has the ports '$written', not '$order'"

@@ -5,24 +5,30 @@
 // vlnggen orders scalar ports by its own rule, so the pins travel as one input
 // and one output vector. Element 0 of each d_cosim port list is the MSB.
 module seq_cosim (
-  input  logic [3:0]  inputs,
-  output logic [12:0] outputs
+  input  logic [4:0]  inputs,
+  output logic [17:0] outputs
 );
 
   seq core (
-    .clk   (inputs[3]),
-    .rst_n (inputs[2]),
-    .range (inputs[1]),
-    .ovl   (inputs[0]),
-    .azi   (outputs[12]),
-    .az    (outputs[11]),
-    .ree   (outputs[10]),
-    .re    (outputs[9]),
-    .x     (outputs[8]),
-    .ls    (outputs[7]),
-    .tre   (outputs[6]),
-    .tr    (outputs[5]),
-    .hd    (outputs[4]),
+    .clk   (inputs[4]),
+    .rst_n (inputs[3]),
+    .range (inputs[2]),
+    .ovl   (inputs[1]),
+    .ovlv  (inputs[0]),
+    .azi   (outputs[17]),
+    .az    (outputs[16]),
+    .ree   (outputs[15]),
+    .re    (outputs[14]),
+    .x     (outputs[13]),
+    .ls    (outputs[12]),
+    .tre_a (outputs[11]),
+    .tr_a  (outputs[10]),
+    .hde_a (outputs[9]),
+    .hd_a  (outputs[8]),
+    .tre_b (outputs[7]),
+    .tr_b  (outputs[6]),
+    .hde_b (outputs[5]),
+    .hd_b  (outputs[4]),
     .valid (outputs[3]),
     .rng   (outputs[2]),
     .st    (outputs[1]),

@@ -3,11 +3,14 @@
 * ------------------------------------------------------------------------------
 
 .subckt ca VDD VSS VEXC VCM S1 S2 PM VOUTP VOUTN AZI AZ REE RE X LS RNG NB PB NC PC
-+ ST OVL
++ ST OVL OVLV
 xota  VDD VSS S1 S2 OP ON VCM NB PB NC PC ota_fd
 xctb  VDD VSS VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG ctblock
+* the estimate at the strobe, and vo and vout through the level shift
 xovd  VDD VSS OP ON ST NB OVL ovd
+xovv  VDD VSS VOUTP VOUTN ST NB OVLV ovd
 xovw  VSS ST OVL ovd_routes
+xovvw VSS ST OVLV ovd_routes
 .ends ca
 
 * ------------------------------------------------------------------------------

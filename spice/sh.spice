@@ -1,9 +1,11 @@
 * ------------------------------------------------------------------------------
-* sh.spice  flip-around sample-and-hold, both sides
+* sh.spice  ping-pong sample-and-hold, both sides
 * ------------------------------------------------------------------------------
 
-.subckt sh VDD VSS VCM VOUTP VOUTN OUTP OUTN TRE TR HD NB PB NC PC
-xsw   VDD VSS VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TRE TR HD shsw
+.subckt sh VDD VSS VCM VOUTP VOUTN OUTP OUTN TREA TRA HDEA HDA TREB TRB HDEB HDB
++ NB PB NC PC
+xsw   VDD VSS VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TREA TRA HDEA HDA TREB TRB HDEB HDB
++     shsw
 xbp   VDD VSS VCM TOPP OUTP NB PB NC PC shbuf
 xbn   VDD VSS VCM TOPN OUTN NB PB NC PC shbuf
 xwire VSS VOUTP VOUTN TOPP TOPN OUTP OUTN sh_routes
@@ -13,14 +15,13 @@ xwire VSS VOUTP VOUTN TOPP TOPN OUTP OUTN sh_routes
 * Route estimates
 * ------------------------------------------------------------------------------
 
-* Schematic-only loads of the sample-and-hold's routes, 10 fF a net. The
-* C_H bottom plate sits on VOUT while tracking and on OUT while holding, so
-* its share is carried on those nets.
+* Schematic-only loads of the sample-and-hold's routes. VOUT and OUT each
+* reach both pairs' bottom plates, and the buffer input both top plates.
 .subckt sh_routes VSS VOUTP VOUTN TOPP TOPN OUTP OUTN
-cinp  VOUTP VSS 10f
-cinn  VOUTN VSS 10f
-ctopp TOPP  VSS 10f
-ctopn TOPN  VSS 10f
-coutp OUTP  VSS 20f
-coutn OUTN  VSS 20f
+cinp  VOUTP VSS 15f
+cinn  VOUTN VSS 15f
+ctopp TOPP  VSS 15f
+ctopn TOPN  VSS 15f
+coutp OUTP  VSS 25f
+coutn OUTN  VSS 25f
 .ends sh_routes

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -70 -20 70 240 {}
+B 4 -70 -20 70 340 {}
 B 5 -92.5 -2.5 -87.5 2.5 {name=VDD dir=inout}
 L 4 -90 0 -70 0 {}
 T {VDD} -65 -6 0 0 0.15 0.15 {}
@@ -35,14 +35,29 @@ T {OUTP} 65 54 0 1 0.15 0.15 {}
 B 5 87.5 77.5 92.5 82.5 {name=OUTN dir=inout}
 L 4 70 80 90 80 {}
 T {OUTN} 65 74 0 1 0.15 0.15 {}
-B 5 -92.5 177.5 -87.5 182.5 {name=TRE dir=in}
+B 5 -92.5 177.5 -87.5 182.5 {name=TREA dir=in}
 L 4 -90 180 -70 180 {}
-T {TRE} -65 174 0 0 0.15 0.15 {}
-B 5 -92.5 197.5 -87.5 202.5 {name=TR dir=in}
+T {TREA} -65 174 0 0 0.15 0.15 {}
+B 5 -92.5 197.5 -87.5 202.5 {name=TRA dir=in}
 L 4 -90 200 -70 200 {}
-T {TR} -65 194 0 0 0.15 0.15 {}
-B 5 -92.5 217.5 -87.5 222.5 {name=HD dir=in}
+T {TRA} -65 194 0 0 0.15 0.15 {}
+B 5 -92.5 217.5 -87.5 222.5 {name=HDEA dir=in}
 L 4 -90 220 -70 220 {}
-T {HD} -65 214 0 0 0.15 0.15 {}
+T {HDEA} -65 214 0 0 0.15 0.15 {}
+B 5 -92.5 237.5 -87.5 242.5 {name=HDA dir=in}
+L 4 -90 240 -70 240 {}
+T {HDA} -65 234 0 0 0.15 0.15 {}
+B 5 -92.5 257.5 -87.5 262.5 {name=TREB dir=in}
+L 4 -90 260 -70 260 {}
+T {TREB} -65 254 0 0 0.15 0.15 {}
+B 5 -92.5 277.5 -87.5 282.5 {name=TRB dir=in}
+L 4 -90 280 -70 280 {}
+T {TRB} -65 274 0 0 0.15 0.15 {}
+B 5 -92.5 297.5 -87.5 302.5 {name=HDEB dir=in}
+L 4 -90 300 -70 300 {}
+T {HDEB} -65 294 0 0 0.15 0.15 {}
+B 5 -92.5 317.5 -87.5 322.5 {name=HDB dir=in}
+L 4 -90 320 -70 320 {}
+T {HDB} -65 314 0 0 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
