@@ -22,36 +22,48 @@ from .wave import WaveError, read_table
 FS = 100e3
 TICK = 312.5e-9
 VEXC = 0.9
-CDS_DELAY = (30.5 - 4.0) * TICK      # azi opens at 4.0, tre at 30.5
+CDS_DELAY = (30.5 - 4.0) * TICK      # azi opens at 4.0, the tracking pair's tre at 30.5
 # the last field asks ngspice for each device's share, which splits off flicker
 SPECTRUM = "dec 20 1 1e10 1"
 CPAR = "2p"
 
-PHASES = {
-    #          AZI AZ REE RE X LS RNG TRE TR HD
-    "az":     (1,  1, 1,  0, 0, 0, 0,  1,  1, 0),
-    "level":  (0,  0, 0,  0, 1, 1, 0,  1,  1, 0),
-    "hold":   (1,  1, 1,  0, 0, 0, 0,  0,  0, 1),
-    "open":   (0,  0, 1,  0, 0, 1, 0,  0,  0, 1),
-}
-LOGIC = ("AZI", "AZ", "REE", "RE", "X", "LS", "RNG", "TRE", "TR", "HD")
+# Each noise phase is frozen in the sequencer's state at the instant its
+# noise is sampled, in a period where pair A tracks: az just before azi opens,
+# level just before A's top plate opens, and hold when the held output is
+# read. open is the state just after azi opens with ls also closed, so that
+# ree and ls hold vo on VCM: the frozen sense-node voltage is referred to
+# charge with the neighbours as the estimate will hold them, and the OTA's
+# open-loop gain must not multiply the off azi switch's capacitance.
+SAMPLED_AT = {"az": 3.9, "level": 30.4, "hold": 29.4}
 
-# The sampled quantity of each phase
+PHASES = {
+    #          AZI AZ REE RE X LS RNG TREA TRA HDEA HDA TREB TRB HDEB HDB
+    "az":     (1,  1, 1,  0, 0, 0, 0,  1,   1,  0,   0,  0,   0,  1,   1),
+    "open":   (0,  1, 1,  0, 0, 1, 0,  1,   1,  0,   0,  0,   0,  1,   1),
+    "level":  (0,  0, 0,  0, 1, 1, 0,  1,   1,  0,   0,  0,   0,  1,   1),
+    "hold":   (0,  0, 0,  0, 1, 1, 0,  1,   1,  0,   0,  0,   0,  1,   1),
+}
+LOGIC = ("AZI", "AZ", "REE", "RE", "X", "LS", "RNG",
+         "TREA", "TRA", "HDEA", "HDA", "TREB", "TRB", "HDEB", "HDB")
+
+# The sampled quantity of each phase. The tracking pair's top plates sit on
+# VCM, so the level left on it is the differential vout.
 OUTPUTS = {
     "az":    "v(S1,S2)",
-    "level": "v(HP,HN)",
+    "level": "v(VOUTP,VOUTN)",
     "hold":  "v(OUTP,OUTN)",
 }
 
 # DC paths for the nodes that float in a phase. Inductors are noiseless and
 # open above a few hertz; resistors to VCM let junction leakage rail the OTA
-# at 105 C.
+# at 105 C. The buffer inputs hold through the holding pair only.
 HOLDERS = {
-    "open":  (("S1", "VCM"), ("S2", "VCM"), ("VOUTP", "VCM"), ("VOUTN", "VCM"),
+    "open":  (("S1", "VCM"), ("S2", "VCM"), ("TOPP", "OUTP"), ("TOPN", "OUTN")),
+    "az":    (("TOPP", "OUTP"), ("TOPN", "OUTN")),
+    "level": (("S2", "VOUTP"), ("S1", "VOUTN"), ("VOUTP", "OP"), ("VOUTN", "ON"),
               ("TOPP", "OUTP"), ("TOPN", "OUTN")),
-    "az":    (),
-    "level": (("S2", "VOUTP"), ("S1", "VOUTN"), ("VOUTP", "OP"), ("VOUTN", "ON")),
-    "hold":  (("TOPP", "OUTP"), ("TOPN", "OUTN")),
+    "hold":  (("S2", "VOUTP"), ("S1", "VOUTN"), ("VOUTP", "OP"), ("VOUTN", "ON"),
+              ("TOPP", "OUTP"), ("TOPN", "OUTN")),
 }
 
 
@@ -64,6 +76,23 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
+
+
+# Differential capacitance of the sense nodes, one side's worth, from a unit
+# current into S1 and out of S2, and the lone Cf unit on cu from a unit voltage
+CAPACITANCE_SOURCES = [
+    "isen1 0  S1 dc 0 ac 1",
+    "isen2 S2 0  dc 0 ac 1",
+    "vcu   cu 0  dc 0 ac 1",
+]
+CAPACITANCE_RUN = [
+    "ac lin 1 10k 10k",
+    "let vsense = v(S1) - v(S2)",
+    "let cside = 2 / (2 * pi * 10e3 * abs(vsense))",
+    "let cunit = abs(i(vcu)) / (2 * pi * 10e3)",
+    'echo "cside $&cside" > capacitance.txt',
+    'echo "cunit $&cunit" >> capacitance.txt',
+]
 
 
 def deck(phase, header, netlist, root):
@@ -83,8 +112,10 @@ def deck(phase, header, netlist, root):
         "xbias VDD 0 NB PB NC PC VCM bias",
         "xota  VDD 0 S1 S2 OP ON VCM NB PB NC PC ota_fd",
         "xovd  VDD 0 OP ON 0 NB OVL ovd",
+        "xovv  VDD 0 VOUTP VOUTN 0 NB OVLV ovd",
         "xctb  VDD 0 VEXC VCM S1 S2 PM OP ON VOUTP VOUTN AZI AZ REE RE X LS RNG ctblock",
-        "xsw   VDD 0 VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TRE TR HD shsw",
+        "xsw   VDD 0 VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TREA TRA HDEA HDA TREB TRB HDEB HDB",
+        "+     shsw",
         "xshw  0 VOUTP VOUTN TOPP TOPN OUTP OUTN sh_routes",
         "xbp   VDD 0 VCM TOPP OUTP NB PB NC PC shbuf",
         "xbn   VDD 0 VCM TOPN OUTN NB PB NC PC shbuf",
@@ -92,10 +123,8 @@ def deck(phase, header, netlist, root):
         "con   OUTN 0 2p",
         "vdc   DC   0 0",
         f"xsen  PM S1 S2 DC sensor cpar={CPAR}",
-        "ehp   HP 0 VOUTP TOPP 1",
         "vnin  NIN 0 dc 0 ac 1",
         "rnin  NIN 0 1k noisy=0",
-        "ehn   HN 0 VOUTN TOPN 1",
     ]
     for name, level in zip(LOGIC, levels):
         lines.append(f"v{name.lower():4s} {name} 0 {{{level}*vdd}}")
@@ -104,15 +133,7 @@ def deck(phase, header, netlist, root):
 
     lines += [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
     if phase == "open":
-        # differential capacitance of the sense nodes, and a lone Cf unit
-        lines += [
-            "ac lin 1 10k 10k",
-            "let vsense = v(S1) - v(S2)",
-            "let cside = 2 / (2 * pi * 10e3 * abs(vsense))",
-            "let cunit = abs(i(vcu)) / (2 * pi * 10e3)",
-            'echo "cside $&cside" > capacitance.txt',
-            'echo "cunit $&cunit" >> capacitance.txt',
-        ]
+        lines += CAPACITANCE_RUN
     else:
         lines += [
             f"noise {OUTPUTS[phase]} vnin {SPECTRUM}",
@@ -121,12 +142,8 @@ def deck(phase, header, netlist, root):
         ]
     lines += [".endc"]
     if phase == "open":
-        lines += [
-            "isen1 0 S1 dc 0 ac 1",
-            "isen2 S2 0 dc 0 ac 1",
-            "xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6",
-            "vcu cu 0 dc 0 ac 1",
-        ]
+        lines += CAPACITANCE_SOURCES
+        lines.append("xcu   cu  0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6")
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -175,8 +192,8 @@ def variances(folder):
     az and flicker are the differential voltage frozen on the sense nodes when
     azi opens (the OTA's low-frequency noise is sampled again at the end of
     the level shift and cancels, so flicker is weighted by that difference).
-    level is the voltage left across the hold capacitors when tre opens, and
-    hold the buffers' own noise while they hold.
+    level is the voltage left on the tracking pair when its top plate opens,
+    and hold the buffers' own noise when the held output is read.
     """
     cside, cunit = capacitances(Path(folder) / "capacitance.txt")
     parts = {}
