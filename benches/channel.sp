@@ -29,13 +29,14 @@ xsen  PM S1 S2 DC sensor cpar=2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(outp) v(outn) v(dc) v(range) i(vcu)
-tran 10n 55u
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range) i(vcu)
+tran 10n 58.5u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave.txt valid vod dc range
+wrdata wave.txt valid over vod dc range
 meas tran icu avg i(vcu) from=0.2u to=0.8u
 let cfu = -icu / 1e6
 echo "cf_unit $&cfu" > params.txt

@@ -22,12 +22,13 @@ xsen  PM S1 S2 DC sensor cpar=2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(outp) v(outn) v(dc) v(range)
-tran 10n 36u
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range)
+tran 10n 38.5u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave.txt valid vod dc range
+wrdata wave.txt valid over vod dc range
 .endc
 .end

@@ -25,19 +25,21 @@ xsen  PM S1 S2 DC sensor cpar={cpar}
 * ------------------------------------------------------------------------------
 
 * Period 0 starts at 9.0625 us. The estimate is read at tick 18.9, before
-* ree opens, and the level-shifted output at tick 30.4, before tre opens.
+* ree opens, and the level-shifted output at tick 30.4, before the tracking
+* pair's top plate opens.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(outp) v(outn) v(dc) v(range) v(xdut.voutp) v(xdut.voutn) i(vcu)
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range) v(xdut.voutp) v(xdut.voutn) i(vcu)
 
 * 2 pF
-tran 10n 36u
+tran 10n 38.5u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave_2p.txt valid vod dc range
+wrdata wave_2p.txt valid over vod dc range
 meas tran icu avg i(vcu) from=0.2u to=0.8u
 let cfu = -icu / 1e6
 echo "cf_unit $&cfu" > params.txt
@@ -46,12 +48,13 @@ echo "vexc 0.9" >> params.txt
 * 6 pF
 alterparam cpar=6p
 reset
-tran 10n 36u
+tran 10n 38.5u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave_6p.txt valid vod dc range
+wrdata wave_6p.txt valid over vod dc range
 let vout = v(xdut.voutp) - v(xdut.voutn)
 meas tran estimate0 find vout at=14.96875u
 meas tran final0 find vout at=18.5625u

@@ -30,14 +30,15 @@ xsen  PM S1 S2 DC sensor cpar=2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(outp) v(outn) v(dc) v(range) i(vcu)
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range) i(vcu)
 
-tran 10n 55.4u
+tran 10n 58.5u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave_0mv.txt valid vod dc range
+wrdata wave_0mv.txt valid over vod dc range
 meas tran icu avg i(vcu) from=0.2u to=0.8u
 let cfu = -icu / 1e6
 echo "cf_unit $&cfu" > params.txt
@@ -46,11 +47,12 @@ echo "vexc 0.9" >> params.txt
 let shift = @m.xdut.xca.xota.xminp.msky130_fd_pr__nfet_01v8_lvt[delvto] + 5e-3
 alter @m.xdut.xca.xota.xminp.msky130_fd_pr__nfet_01v8_lvt[delvto] = shift
 echo "vos_mv 5" >> params.txt
-tran 10n 55.4u
+tran 10n 58.5u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave_5mv.txt valid vod dc range
+wrdata wave_5mv.txt valid over vod dc range
 .endc
 .end

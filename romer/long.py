@@ -84,12 +84,7 @@ def staircase(held):
     missing = [f"{expected[i]:g}" for i in range(POINTS) if i not in chosen]
     if missing:
         raise LongError(f"no held sample at {len(missing)} points of the grid, first {missing[0]} fF")
-    points = [chosen[i] for i in range(POINTS)]
-    flagged = [p for p in points if p.over]
-    if flagged:
-        raise LongError(f"{len(flagged)} samples inside the full scale flagged OVER, "
-                        f"first at {flagged[0].dc * 1e15:g} fF")
-    return level, points
+    return level, [chosen[i] for i in range(POINTS)]
 
 
 def residuals(points):
@@ -103,7 +98,7 @@ def transfer(folder, vdd):
     """Figures of one range's staircase, and its table in transfer.csv."""
     folder = Path(folder)
     params = read_params(folder / "params.txt")
-    held = S.held_samples(wave(folder, extra=("over",)), vdd)
+    held = S.static_samples(wave(folder), vdd)
     level, points = staircase(held)
     sens, inl = S.fit(points, params["vexc"], params["cf_unit"], level)
     residual = residuals(points)

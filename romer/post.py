@@ -11,7 +11,7 @@ from . import cli
 from . import samples as S
 from .wave import WaveError, read_table
 
-WAVE_COLUMNS = ("valid", "vod", "dc", "range")
+WAVE_COLUMNS = ("valid", "over", "vod", "dc", "range")
 
 
 class PostError(RuntimeError):
@@ -57,7 +57,7 @@ def operating(table, held):
 def channel(folder, vdd):
     params = read_params(Path(folder) / "params.txt")
     table = wave(folder)
-    held = S.held_samples(table, vdd)
+    held = S.static_samples(table, vdd)
     errors = [S.slope_error_pct(held, params["vexc"], params["cf_unit"], level) for level in (0, 1)]
 
     first = held[0]
@@ -74,7 +74,7 @@ def channel(folder, vdd):
 def transfer(folder, vdd):
     params = read_params(Path(folder) / "params.txt")
     table = wave(folder, extra=("topp", "topn"))
-    held = S.held_samples(table, vdd)
+    held = S.static_samples(table, vdd)
     figures = {}
     for level, name in ((0, "low"), (1, "high")):
         sens, inl = S.fit(held, params["vexc"], params["cf_unit"], level)
@@ -90,7 +90,7 @@ def parasitic(folder, vdd):
     params = read_params(Path(folder) / "params.txt")
     slopes = {}
     for cpar in ("2p", "6p"):
-        held = S.held_samples(wave(folder, f"wave_{cpar}.txt"), vdd)
+        held = S.static_samples(wave(folder, f"wave_{cpar}.txt"), vdd)
         slopes[cpar] = S.slope_error_pct(held, params["vexc"], params["cf_unit"], 0)
     residue = read_table(Path(folder) / "estimate_6p.txt", ("estimate", "final"))
     final = residue["final"]
@@ -105,7 +105,7 @@ def parasitic(folder, vdd):
 
 
 def offset(folder, vdd):
-    held = S.held_samples(wave(folder), vdd)
+    held = S.static_samples(wave(folder), vdd)
     zero = [s for s in held if s.dc == 0]
     if not zero:
         raise PostError("no sample at dC = 0")
@@ -133,7 +133,7 @@ def after_toggle(held, first, count):
 
 def range_toggle(folder, vdd, count=8, settled=9):
     params = read_params(Path(folder) / "params.txt")
-    table = wave(folder, extra=("voutp", "voutn", "over"))
+    table = wave(folder, extra=("voutp", "voutn"))
     held = S.held_samples(table, vdd)
     changes = toggles(held)
     if len(changes) != 2:
@@ -172,7 +172,7 @@ ALIVE_PCT = 10.0
 
 def held_pair(folder, name, params, vdd):
     """Last held sample at dC = 0 and the full-scale sample of one run."""
-    held = S.held_samples(wave(folder, name), vdd)
+    held = S.static_samples(wave(folder, name), vdd)
     zero = [s for s in held if s.dc == 0 and s.range == 0]
     full = [s for s in held if s.dc > 0 and s.range == 0]
     if not zero or not full:

@@ -95,6 +95,36 @@ def held_samples(wave, vdd):
     return samples
 
 
+def static_samples(wave, vdd):
+    """Held samples of a static run, which must hold every step of dC unflagged.
+
+    wave needs an over column. A step of the stimulus whose conversion has no
+    held sample, or a held sample flagged by OVER, fails the run.
+    """
+    if "over" not in wave:
+        raise SampleError("a static run must save OVER")
+    held = held_samples(wave, vdd)
+    flagged = [s for s in held if s.over]
+    if flagged:
+        raise SampleError(f"{len(flagged)} held samples flagged OVER, the first at "
+                          f"{flagged[0].time:.4g} s with dC {flagged[0].dc * 1e15:.4g} fF")
+
+    # every stretch of constant dC that holds a whole conversion within the
+    # run must be held at least once
+    time, dc = wave["time"], wave["dc"]
+    moves = np.nonzero(np.abs(np.diff(dc)) > 1e-6)[0]
+    starts = np.concatenate([[time[0]], time[moves + 1]])
+    ends = np.concatenate([time[moves], [time[-1]]])
+    for start, end in zip(starts, ends):
+        room = end - start >= CONVERSION_START - CONVERSION_END
+        read = start + CONVERSION_START + SAMPLE_DELAY <= time[-1]
+        if not (room and read):
+            continue
+        if not any(start <= s.time - CONVERSION_START and s.time - CONVERSION_END <= end for s in held):
+            raise SampleError(f"the step of dC from {start:.4g} to {end:.4g} s has no held sample")
+    return held
+
+
 def ideal_slope(vexc, cf_unit, level):
     return vexc / (RANGE_UNITS[level] * cf_unit)
 

@@ -17,7 +17,6 @@ from test_samples import CF, VDD, VEXC, synthetic
 
 def write_wave(folder, table, over_at=None):
     table = dict(table)
-    table["over"] = np.zeros_like(table["time"])
     if over_at is not None:
         # flag one conversion: OVER for its slot and VALID low
         start, end = over_at
@@ -39,9 +38,9 @@ def bent_staircase(level, gain=1.0, bump_at=None, bump=0.0):
     if bump_at is not None:
         held = S.held_samples(table, VDD)
         target = [s for s in held if abs(s.dc * 1e15 - bump_at) < 1e-9][0]
-        # the held value stands from the start of its period to tick 20
+        # the held value stands from the start of its period to tick 31
         start = target.time - 0.5 * S.TICK
-        inside = (table["time"] >= start) & (table["time"] < start + 20 * S.TICK)
+        inside = (table["time"] >= start) & (table["time"] < start + 31 * S.TICK)
         table["vod"][inside] += bump
     return table
 
@@ -126,8 +125,8 @@ def test_transfer_fails_off_the_grid(tmp_path):
 def test_transfer_fails_on_a_flagged_sample(tmp_path):
     table = bent_staircase(0)
     held = S.held_samples(table, VDD)
-    slot = (held[30].time - 0.2 * S.TICK, held[30].time + 19 * S.TICK)
-    with pytest.raises(L.LongError, match="flagged OVER"):
+    slot = (held[30].time - 0.2 * S.TICK, held[30].time + 30.2 * S.TICK)
+    with pytest.raises(S.SampleError, match="flagged OVER"):
         L.transfer(write_wave(tmp_path / "run", table, over_at=slot), VDD)
 
 

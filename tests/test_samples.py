@@ -14,15 +14,23 @@ VEXC = 0.9
 CF = 28.125e-15
 
 
+# The held output settles after VALID rises, from SETTLE volts off until tick
+# SETTLED of the slot, so an early sample reads a wrong value
+SETTLE = 0.05
+SETTLED = 12.0
+
+
 def synthetic(schedule, gain=1.0, start=3e-6, offset=0.0, invert_valid=False, step=20e-9):
-    """A channel table: schedule is a list of (dC in fF, range), one a period."""
+    """A channel table: schedule is a list of (dC in fF, range), one a period.
+
+    Conversion k is held in period k + 1 with VALID from tick 0.5 to 30.5."""
     periods = len(schedule) + 1
     time = np.arange(0, start + periods * S.PERIOD + 2 * S.TICK, step)
     tick = (time - start) / S.TICK
     period = np.floor(tick / 32).astype(int)
     phase = tick - 32 * period
 
-    valid = ((period >= 1) & (phase >= 0.5) & (phase < 19.5)).astype(float) * VDD
+    valid = ((period >= 1) & (phase >= 0.5) & (phase < 30.5)).astype(float) * VDD
     if invert_valid:
         valid = VDD - valid
     dc = np.zeros_like(time)
@@ -35,10 +43,11 @@ def synthetic(schedule, gain=1.0, start=3e-6, offset=0.0, invert_valid=False, st
         # RANGE moves at tick 20 of the period before
         level[(period == k - 1) & (phase >= 20) | (period == k) & (phase < 20)] = rng * VDD
         ideal = gain * VEXC * value * 1e-15 / (S.RANGE_UNITS[rng] * CF)
-        vod[(period == k + 1) & (phase < 20)] = ideal + offset
+        vod[period == k + 1] = ideal + offset + np.where(phase[period == k + 1] < SETTLED, SETTLE, 0.0)
     level[(period < 0) | (period == 0) & (phase < 20)] = schedule[0][1] * VDD
     level[(period == len(schedule) - 1) & (phase >= 20) | (period >= len(schedule))] = schedule[-1][1] * VDD
-    return {"time": time, "valid": valid, "vod": vod, "dc": dc, "range": level}
+    over = np.zeros_like(time)
+    return {"time": time, "valid": valid, "over": over, "vod": vod, "dc": dc, "range": level}
 
 
 def staircase(gain=1.0, **kwargs):
@@ -77,6 +86,39 @@ def test_nonlinearity_known():
             for s in held]
     sens, inl = S.fit(bent, VEXC, CF, 0)
     assert inl == pytest.approx(100 * 0.004 * (1 - 1 / 11) / 0.8, rel=1e-3)
+
+
+def test_sample_is_read_late_in_the_slot():
+    # the output settles from 50 mV off until tick 12 of the slot
+    held = S.held_samples(staircase(), VDD)
+    for sample in held:
+        ideal = sample.dc * S.ideal_slope(VEXC, CF, sample.range)
+        assert sample.vod == pytest.approx(ideal, abs=1e-9)
+
+
+def test_flagged_sample_fails_a_static_run():
+    table = staircase()
+    slot = (table["time"] >= 3e-6 + 4 * S.PERIOD) & (table["time"] < 3e-6 + 5 * S.PERIOD)
+    table["over"][slot] = table["valid"][slot]
+    table["valid"][slot] = 0.0
+    assert len(S.held_samples(table, VDD)) == 22
+    with pytest.raises(S.SampleError, match="OVER"):
+        S.static_samples(table, VDD)
+
+
+def test_step_without_a_held_sample_fails_a_static_run():
+    table = staircase()
+    slot = (table["time"] >= 3e-6 + 4 * S.PERIOD) & (table["time"] < 3e-6 + 5 * S.PERIOD)
+    table["valid"][slot] = 0.0
+    with pytest.raises(S.SampleError, match="no held sample"):
+        S.static_samples(table, VDD)
+
+
+def test_static_run_needs_over():
+    table = staircase()
+    del table["over"]
+    with pytest.raises(S.SampleError, match="OVER"):
+        S.static_samples(table, VDD)
 
 
 def test_swapped_valid_edge_fails():

@@ -19,9 +19,9 @@ def write_run(folder, name, offset=0.0, gain=1.0, first_offset=None):
     if first_offset is not None:
         # the first held sample alone carries another offset
         edges = S.rising_edges(table["time"], table["valid"], VDD / 2)
-        first = (table["time"] >= edges[0]) & (table["time"] < edges[0] + 20 * S.TICK)
+        first = (table["time"] >= edges[0]) & (table["time"] < edges[0] + 31 * S.TICK)
         table["vod"] = np.where(first, first_offset, table["vod"])
-    names = ("time", "valid", "vod", "dc", "range")
+    names = ("time", "valid", "over", "vod", "dc", "range")
     rows = np.column_stack([table[name] for name in names])
     np.savetxt(folder / name, rows, header=" ".join(names), comments="")
 

@@ -71,29 +71,36 @@ def period(k, phase=0.0):
     return START + k * PERIOD + phase * TICK
 
 
+# The held output settles for a few ticks after VALID rises, from a value this
+# far off, so a sample taken early reads the wrong value
+SETTLE = 0.05
+SETTLED = 12.0
+
+
 def channel(schedule, outputs, overloaded=()):
-    """valid, vod, dc and range for conversions of (dC in fF, range), one a
-    period. Conversion k is held in period k + 1, and its output stands from
-    the start of that period to the start of the next. The conversions listed
-    in overloaded are flagged by an over signal in place of VALID."""
+    """valid, over, vod, dc and range for conversions of (dC in fF, range),
+    one a period. Conversion k is held in period k + 1, from 0.5 to 30.5 with
+    VALID, or with OVER for the conversions listed in overloaded. Its output
+    stands from the start of that period, SETTLE off until tick SETTLED."""
     count = len(schedule)
     valid = []
     over = []
     for k in range(1, count + 1):
         flag = over if k - 1 in overloaded else valid
-        flag += [(period(k, 0.5), VDD), (period(k, 19.5), 0.0)]
+        flag += [(period(k, 0.5), VDD), (period(k, 30.5), 0.0)]
     dc = [(period(k, 2), schedule[k][0]) for k in range(1, count)]
     level = [(period(k - 1, 20), schedule[k][1] * VDD) for k in range(1, count)]
-    vod = [(period(k + 1), outputs[k]) for k in range(count)]
+    vod = []
+    for k in range(count):
+        vod += [(period(k + 1), outputs[k] + SETTLE), (period(k + 1, SETTLED), outputs[k])]
     signals = {
         "valid": Step(0.0, valid),
+        "over": Step(0.0, over),
         "vod": Step(0.0, vod),
         "dc": Step(schedule[0][0], dc),
         "range": Step(schedule[0][1] * VDD, level),
     }
-    if overloaded:
-        signals["over"] = Step(0.0, over)
-    return signals, period(count, 25)
+    return signals, period(count, 31)
 
 
 def folder(name):
