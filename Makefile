@@ -40,7 +40,7 @@ build: netlist seq draw
 # Simulation
 # ------------------------------------------------------------------------------
 
-CORNERS := tt ss_cold ss_hot ff_hot
+CORNERS := tt ss_cold ss_hot ff_hot fs_hot
 
 typ: build
 	signoff sim signoff/romer.toml channel --corner tt
@@ -53,22 +53,35 @@ corners: build
 mc: build
 	signoff sim signoff/romer.toml offset --corner tt
 
-# Each block's shortest bench at the crossings, outside CI; logs in build/crossings
-CROSSINGS := ss_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+# Each block's shortest bench at the crossings, outside CI; logs in
+# build/crossings, one run folder a run, so make -j runs them side by side.
+# The channel's staircase runs at every crossing, and the overload bench at
+# the skewed and passive crossings where the first sample after an overload
+# is most at risk.
+CROSSINGS := ss_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high \
+             sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
+             fs_cold_low fs_cold_high fs_hot_low fs_hot_high \
+             sf_hot_high_rc_high sf_cold_low_rc_high fs_cold_low_rc_low
 CROSSED   := startup ota ctcore_switch core sh_check shbuf_loop ovd transfer
+OVERLOAD_CROSSINGS := sf_hot_high_rc_high sf_cold_low_rc_high sf_hot_high sf_cold_low
+
+CROSSING_RUNS := $(foreach bench,$(CROSSED),$(CROSSINGS:%=$(BUILD)/crossings/$(bench).%.log)) \
+                 $(OVERLOAD_CROSSINGS:%=$(BUILD)/crossings/overload.%.log)
 
 crossings: build
-	@mkdir -p $(BUILD)/crossings
-	@status=0; \
-	for bench in $(CROSSED); do \
-	    for corner in $(CROSSINGS); do \
-	        echo "crossing $$bench $$corner"; \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner \
-	            --out $(BUILD)/signoff/crossings.$$bench.$$corner \
-	            > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	    done; \
-	done; \
+	@rm -f $(CROSSING_RUNS)
+	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); status=$$?; \
+	grep -l -E 'missed|not measured|error' $(CROSSING_RUNS) 2> /dev/null | sed 's/^/check /'; \
 	exit $$status
+
+# A failed run keeps its log, renamed, so a later make runs it again
+$(BUILD)/crossings/%.log:
+	@mkdir -p $(@D)
+	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	echo "crossing $$bench $$corner"; \
+	signoff sim benches/crossings.toml $$bench --corner $$corner \
+	    --out $(BUILD)/signoff/crossings.$$bench.$$corner > $@.part 2>&1 \
+	    && mv $@.part $@ || { mv $@.part $@.failed; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -94,8 +94,8 @@ fold node at VDD - 0.25 V.
 -----------------------------
 
 A differential-difference CMFB cannot sense VCM +/- 0.42 V at 1.62 V and
--40 C with either pair type. This was worked out by hand from the device
-data and was not simulated. The sensing is resistive (6 MOhm a side of
+-40 C with either pair type. This was calculated from the kit's device data
+and was not simulated. The sensing is resistive (6 MOhm a side of
 res_high_po), which the boosted gain allows.
 
 3.3 Common-mode error and sign
@@ -499,8 +499,8 @@ The first model bench took the hold gain from benches/sh_check.sp, whose
 spare buffer closes its loop through a 1e12 H inductor for the AC gain. In
 the model bench at ss_hot on commit 1a24d8a that transient ran for more than
 five minutes of CPU, against about 7 s in the bench's first run at tt, before
-its first commit. A hand run of the same ss_hot deck in a scratch folder,
-with the spare buffer deleted, took 5 s. The hold gain now
+its first commit. An ngspice run of the same ss_hot deck in a scratch
+folder, with the spare buffer deleted, took 5 s. The hold gain now
 has its own deck, benches/model/hold.sp, which shares the stimulus with
 sh_check through benches/sh_hold.spice and leaves the spare buffer out.
 

@@ -10,9 +10,9 @@ romer-sense design review of the plan
 ===========
 
 The plan was broken by working concrete cases through it at the worst corner
-with real loads and parasitics. The figures in sections 1 and 2 are those
-hand calculations from the plan, not simulations; section 3 gives figures of
-the channel bench at ss_cold on the schematic. Every finding below changed the plan, and no
+with real loads and parasitics. The figures in sections 1 and 2 were
+calculated from the plan's own numbers and were not simulated. Section 3
+gives figures of the channel bench at ss_cold on the schematic. Every finding below changed the plan, and no
 requirement was eased. The table gives each failing case, its severity, the
 change made and the bench or run that covers it.
 
@@ -40,8 +40,8 @@ change made and the bench or run that covers it.
        removed.
      - row at risk (offset), technique wrong
      - vout held at VCM during az, so Cf stores the OTA offset (modified CLS)
-     - offset bench (30 mismatch samples); the channel bench with an offset
-       source in series with one OTA input is a run by hand, not yet made
+     - offset bench (30 mismatch samples); the storage bench (row storage)
+       puts 5 mV in series with one OTA input at every corner
    * - 3
      - Standard-Vt transmission gates at VCM barely conduct at ss, -40 C and
        1.62 V, and the az switch inside the unity loop then leaves 5 to 25
@@ -104,8 +104,10 @@ change made and the bench or run that covers it.
        about 1.06 aF/rtHz at 105 C.
      - stretch row at risk
      - both lines added to the budget, stretch marked at risk, levers named
-     - noise bench; its known-answer tests hold a switched RC and a white
-       source folded at fs
+     - noise bench. tests/test_noise.py holds a switched RC and a white
+       source folded at fs. Until the review of the signed-off channel
+       (case 17 of section 6) nothing pinned the parts of the estimate
+       itself; tests/test_noisebench.py now does
    * - 11
      - A whole-channel period was budgeted at 5 s of CPU, and the faults,
        the standard-cell supply bench and extraction were not counted.
@@ -222,7 +224,8 @@ or run named in the last column.
      - range bench (rows range_toggle and range_step); known-answer cases
        in tests/cases/ and tests/test_post_cases.py; the range figure read
        199%, 56.5% and 60% FS when the bench's table at tt (schematic) was
-       edited by hand to a clipped, a creeping and a range-blind output
+       rewritten by a scratch script into a clipped, a creeping and a
+       range-blind output
    * - 15
      - Six judged figures were pinned by no test: err8_pct taking the better
        direction, the settled sample from the wrong conversion, the rail
@@ -234,7 +237,7 @@ or run named in the last column.
        assert each judged figure, every worst-pick with unequal values in
        both orders
      - tests/test_post_cases.py, tests/test_stability.py; each of the six
-       changes was applied by hand and failed a test
+       changes was applied to a scratch copy of the code and failed a test
    * - 16
      - range_sync and rng had no reset, and the Icarus reset test exempted
        rng, which without the exemption printed "rng is x after reset".
@@ -275,8 +278,8 @@ or run named in the last column.
 The overload change (a window comparator on the OTA outputs, and a sequencer
 that keeps vout on vo through an overloaded period) was reviewed twice from
 the specification and the plan with the change alone: first as proposed,
-then as built. Figures in the failing cases are the reviews' hand
-calculations. The comparator was built as a continuous comparator with a
+then as built. Figures in the failing cases were calculated by the
+reviewers from the plan and were not simulated. The comparator was built as a continuous comparator with a
 transparent latch instead of a dynamic latch (design note 8.1), its input is
 constrained against the rising edge that launches the strobe, and an
 overloaded period holds instead of tracking (design note 8.4).
