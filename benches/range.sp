@@ -31,7 +31,7 @@ xsen  PM S1 S2 DC sensor cpar=2p
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(over) v(outp) v(outn) v(dc) v(range) v(xdut.voutp) v(xdut.voutn) i(vcu)
-tran 10n 215u
+tran 10n 218.5u
 let valid = v(valid)
 let over = v(over)
 let vod = v(outp) - v(outn)

@@ -12,14 +12,17 @@ transfer_high: 101-point static staircase in the high range
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* Conversion k holds dC = -100 + 2 (k - 1) fF for k = 1 to 101. Conversion 0,
-* the first after reset, lands off the line (0.9 mV in the low range at tt),
-* so it holds -100 fF too and is left out. dC moves at tick 2 of each
-* period, while PM is at VSS, so a plain step is safe there. ngspice puts a
-* brace expression into a B source without parentheses, so the step time is
-* wrapped in its own.
+* Conversions 1 to 101 hold the grid dC = -100 + 2 j fF, j = 0 to 100,
+* in the order j = 0, 100, 1, 99, 2, 98 and so on to 50, which alternates sign
+* and shrinks in size, so memory between samples shows as nonlinearity.
+* Conversion 0, the first after reset, holds -100 fF too and is left out.
+* dC moves at tick 2 of each period, while PM is at VSS, so a plain step is
+* safe there. ngspice puts a brace expression into a B source without
+* parentheses, so the step time is wrapped in its own.
 .param dc_first=-100 dc_step=2 dc_last=100
-bdc   DC    0 v = {dc_first} + {dc_step} * min(max(floor((time - ({tp(2)+2*tick})) / {period}) + 1, 0), {dc_last})
+bnum  NUM   0 v = min(max(floor((time - ({tp(2)+2*tick})) / {period}) + 1, 0), {dc_last})
+bdc   DC    0 v = {dc_first} + {dc_step} * ((v(NUM) - 2 * floor(v(NUM) / 2)) * ({dc_last} - (v(NUM) - 1) / 2)
++                 + (1 - v(NUM) + 2 * floor(v(NUM) / 2)) * v(NUM) / 2)
 * RANGE rises with the supply, so the first conversion is in the high range
 vrng  rngs  0 pwl(0 0 {tramp} {vdd})
 rrng  rngs  RANGE 1k
@@ -30,12 +33,12 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* The last sample, of conversion 101, is taken at tick 18 of period 102
+* The last sample, of conversion 101, is taken at tick 29.5 of period 102
 .control
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(over) v(outp) v(outn) v(dc) v(range) i(vcu)
-tran 10n 1035u
+tran 10n 1038.5u
 let valid = v(valid)
 let over = v(over)
 let vod = v(outp) - v(outn)
