@@ -94,7 +94,6 @@ TITLES = {
 FIXED_VIEWS = {
     "logic": "RTL",
     "flow":  "gates, routed",
-    "model": "model",
 }
 
 PORTS = {
@@ -308,8 +307,17 @@ def spread(row, values, corners):
 
 
 def bench_view(folder, bench):
+    """What a bench simulated. The model bench compares the model with the
+    transistors of its own netlist."""
     if bench in FIXED_VIEWS:
         return FIXED_VIEWS[bench]
+    if bench == "model":
+        seen = netlist_view(folder, bench)
+        return f"model against {seen}" if seen else "model"
+    return netlist_view(folder, bench)
+
+
+def netlist_view(folder, bench):
     netlists = sorted(Path(folder, "spec", bench).glob("*/cells.spice"))
     if not netlists:
         return ""

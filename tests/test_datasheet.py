@@ -186,3 +186,13 @@ def test_spectrum_section_names_its_plot_from_the_document(tmp_path, monkeypatch
     assert text.startswith(".. figure:: datasheet/spectrum.png")
     assert "The SNDR is" in text
     assert (tmp_path / "doc" / "datasheet" / "spectrum.png").is_file()
+
+
+def test_model_view_names_the_transistors_it_was_held_to(tmp_path):
+    for view, first in (("extracted core", "* ctcore, extracted by Magic\n"), ("schematic", "* ctcore\n")):
+        folder = tmp_path / view.replace(" ", "_")
+        cells = folder / "spec" / "model" / "tt" / "cells.spice"
+        cells.parent.mkdir(parents=True)
+        cells.write_text(first + ".subckt ctcore a b\n.ends\n")
+        assert D.bench_view(folder, "model") == f"model against {view}"
+    assert D.bench_view(tmp_path / "none", "model") == "model"
