@@ -565,3 +565,58 @@ settling conversion that is left out of their 101 points (0.0106% FS low and
 0.0094% FS high). The CI transfer bench keeps its 11 points, so its rows
 inl_low and inl_high include that first sample and read high. Its cause has
 not been traced.
+
+13. Hold and overload change
+============================
+
+The figures of this section come from ``signoff sim`` runs of scratch decks
+and of the benches named, on the extraction of the drawn core with every
+other cell as its schematic, at the corner named.
+
+13.1 Hold charge through C_CLS
+------------------------------
+
+With one hold capacitor a side, C_H (0.5 pF) was recharged from the previous
+sample through C_CLS (4 pF) when tr closed in the level shift, so vo ended
+the level shift at 22 to 34% of its estimate swing after a full-scale
+reversal, and the level shift cut the gain error only 3 to 4 times instead
+of to about its square. The output is now held by ping-pong pairs. The
+tracking pair joins vout at tick 1.0 while az holds vout on VCM, so the OTA
+charges it through re in the estimate and the level shift supplies only its
+small correction. In a scratch deck at tt that alternates +25 and -25 fF and
+then repeats each value three times, vout at the end of the level shift read
++0.7974 and -0.7950 V whatever came before, and vo ended within 7.4 mV
+(differential) of VCM in both sequences.
+
+13.2 The released pair moved the buffer input
+---------------------------------------------
+
+In the first ping-pong hold both switches of the old holder opened together
+at 31.0. The bottom-plate gate stopped conducting first when OUT was high,
+and its injection reached the floating buffer input through C_H and the
+still-closed top-plate gate. The buffer input then carried charge that
+depended on the old sample into the new holder, and the held output kept
+8.9 mV of the previous sample after a full-scale reversal. The top-plate
+gate now has its own phase, hde, which opens a tick before hd leaves OUT.
+That cut the memory to 1.0 mV in the same deck.
+
+13.3 Sense-node capacitance with the OTA open loop
+--------------------------------------------------
+
+With the noise phases set to the sequencer's states, the capacitance that
+refers the sampled sense-node noise to charge was first measured in the state
+just after azi opens, with vo free. It read 3.00 pF at tt against 2.78 pF,
+because the OTA's open-loop gain multiplied the capacitance of the off azi
+switch to the opposite output. In the estimate the loop holds vo, so the
+measurement keeps ls closed with ree, which holds vo on VCM. It reads
+2.78 pF and the estimate 1.068 aF/rtHz at tt (noise bench).
+
+13.4 Tolerance of pytest.approx
+-------------------------------
+
+Eight changes to the noise estimate's code passed every test, among them a
+doubled unit capacitance and the sum of the parts replaced by their largest.
+pytest.approx adds an absolute tolerance of 1e-12 to its relative one, so
+every comparison of a capacitance in femtofarads or a density in aF/rtHz
+passed whatever the value. The tests of the estimate now set abs=0, and each
+of the eight changes, applied to a scratch copy of the code, fails a test.
