@@ -7,14 +7,16 @@
 module seq_reset_tb;
 
   localparam real TICK    = 312.5;
-  localparam int  OUTPUTS = 13;
+  localparam int  OUTPUTS = 18;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic range = 1'b0;
   logic ovl = 1'bx;
+  logic ovlv = 1'bx;
 
-  logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over;
+  logic azi, az, ree, re, x, ls, valid, rng, st, over;
+  logic tre_a, tr_a, hde_a, hd_a, tre_b, tr_b, hde_b, hd_b;
   logic [OUTPUTS - 1:0] outputs;
   logic [OUTPUTS - 1:0] unknown;
   logic        armed = 1'b0;
@@ -24,7 +26,8 @@ module seq_reset_tb;
 
   seq dut (.*);
 
-  assign outputs = {azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over};
+  assign outputs = {azi, az, ree, re, x, ls, tre_a, tr_a, hde_a, hd_a, tre_b, tr_b, hde_b, hd_b,
+                    valid, rng, st, over};
 
   always #(TICK / 2) clk = ~clk;
 
@@ -32,12 +35,22 @@ module seq_reset_tb;
   // Overload comparator
   // ------------------------------------------------------------------------------
 
-  // OVL is unknown until the first strobe, then alternates between strobes
+  // Both lines are unknown until the first strobe, then OVL alternates
+  // between strobes and OVLV rises in every third watch of the level shift
   logic decision = 1'b1;
+  int   strobes = 0;
 
   always @(posedge st) begin
-    #3 ovl = decision;
-    decision = !decision;
+    strobes++;
+    #3;
+    if (strobes % 2 == 1) begin
+      ovl  = decision;
+      ovlv = 1'b0;
+      decision = !decision;
+    end else begin
+      ovl = 1'b0;
+      if (strobes % 6 == 0) #(3 * TICK) ovlv = 1'b1;
+    end
   end
 
   // ------------------------------------------------------------------------------
@@ -63,10 +76,11 @@ module seq_reset_tb;
   // ------------------------------------------------------------------------------
 
   initial begin
-    names[0] = "azi";  names[1] = "az";    names[2]  = "ree";  names[3]  = "re";
-    names[4] = "x";    names[5] = "ls";    names[6]  = "tre";  names[7]  = "tr";
-    names[8] = "hd";   names[9] = "valid"; names[10] = "rng";  names[11] = "st";
-    names[12] = "over";
+    names[0]  = "azi";    names[1]  = "az";     names[2]  = "ree";    names[3]  = "re";
+    names[4]  = "x";      names[5]  = "ls";     names[6]  = "tre_a";  names[7]  = "tr_a";
+    names[8]  = "hde_a";  names[9]  = "hd_a";   names[10] = "tre_b";  names[11] = "tr_b";
+    names[12] = "hde_b";  names[13] = "hd_b";   names[14] = "valid";  names[15] = "rng";
+    names[16] = "st";     names[17] = "over";
     unknown = '0;
 
     // power-up with every register unknown, then reset between clock edges
@@ -77,12 +91,12 @@ module seq_reset_tb;
     repeat (10) @(posedge clk);
     #40 rst_n = 1'b1;
 
-    // three periods, then reset again in the middle of a period, with OVL
-    // unknown again until the next strobe
-    #(3 * 32 * TICK + 11.3 * TICK) rst_n = 1'b0;
+    // six periods, then reset again in the middle of a period, with both
+    // lines unknown again until the next strobe
+    #(6 * 32 * TICK + 11.3 * TICK) rst_n = 1'b0;
     #1 sample();
     range = 1'b1;
-    ovl = 1'bx;
+    {ovl, ovlv} = 2'bxx;
     #(5 * TICK) rst_n = 1'b1;
     #(2 * 32 * TICK);
 
