@@ -17,14 +17,20 @@ module romer_channel #(
   output logic re,
   output logic x,
   output logic ls,
-  output logic tre,
-  output logic tr,
-  output logic hd,
+  output logic tre_a,
+  output logic tr_a,
+  output logic hde_a,
+  output logic hd_a,
+  output logic tre_b,
+  output logic tr_b,
+  output logic hde_b,
+  output logic hd_b,
   output logic valid,
   output logic rng,
   output logic st,
   output logic over,
   output logic ovl,
+  output logic ovlv,
   output real  outp,
   output real  outn
 );
@@ -35,8 +41,8 @@ module romer_channel #(
   seq sequencer (.*);
 
   romer_model #(.NOISE(NOISE)) model (
-    .azi, .az, .ree, .re, .x, .ls, .tre, .tr, .hd, .rng, .st,
-    .dc, .outp, .outn, .ovl
+    .azi, .az, .ree, .re, .x, .ls, .tre_a, .tr_a, .hde_a, .hd_a, .tre_b, .tr_b,
+    .hde_b, .hd_b, .rng, .st, .dc, .outp, .outn, .ovl, .ovlv
   );
 
   // Rising edges on whole ticks

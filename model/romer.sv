@@ -9,9 +9,10 @@
 /* verilator lint_off DECLFILENAME */
 /* verilator lint_off BLKSEQ */
 
-// re, st and hd are transparent switches, so the processes they gate are
-// latches by intent
+// st is a transparent latch enable, so the process it gates is a latch by
+// intent, and the latch reads vo and vout that the phase edges also sample
 /* verilator lint_off LATCH */
+/* verilator lint_off SYNCASYNCNET */
 
 module romer_model #(
   parameter int NOISE = 1,
@@ -19,25 +20,26 @@ module romer_model #(
 ) (
   input  logic azi,
   input  logic az,
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic ree,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic re,
   input  logic x,
   input  logic ls,
-  input  logic tre,
-  input  logic tr,
-  input  logic hd,
+  input  logic tre_a,
+  input  logic tr_a,
+  input  logic hde_a,
+  input  logic hd_a,
+  input  logic tre_b,
+  input  logic tr_b,
+  input  logic hde_b,
+  input  logic hd_b,
   input  logic rng,
   input  logic st,
   input  real  dc,
   output real  outp,
   output real  outn,
-  output logic ovl
+  output logic ovl,
+  output logic ovlv
 );
-
-  // ree only moves the bottom plate of C_CLS, whose charge the level-shift
-  // equation already holds, so nothing reads it
 
   localparam real PI = 3.141592653589793;
 
@@ -48,7 +50,7 @@ module romer_model #(
   // Parameters
   // ------------------------------------------------------------------------------
 
-  localparam int NAMES = 17;
+  localparam int NAMES = 18;
 
   localparam int VDD           = 0;
   localparam int VEXC          = 1;
@@ -67,6 +69,7 @@ module romer_model #(
   localparam int FLICKER_SIGMA = 14;
   localparam int OUT_SIGMA     = 15;
   localparam int HOLD_SIGMA    = 16;
+  localparam int HOLD_MEMORY   = 17;
 
   string names [NAMES];
   real   param [NAMES];
@@ -75,7 +78,7 @@ module romer_model #(
   real vdd, vexc, cf_unit, c_sense, a_mid, a_end;
   real beta_es_low, beta_es_high, beta_ls_low, beta_ls_high;
   real g_sh, vod_swing, ovl_vod;
-  real sense_sigma, flicker_sigma, out_sigma, hold_sigma;
+  real sense_sigma, flicker_sigma, out_sigma, hold_sigma, hold_memory;
   real vcm;
 
   int noise = NOISE;
@@ -120,6 +123,7 @@ module romer_model #(
     names[FLICKER_SIGMA] = "flicker_sigma";
     names[OUT_SIGMA]     = "out_sigma";
     names[HOLD_SIGMA]    = "hold_sigma";
+    names[HOLD_MEMORY]   = "hold_memory";
     for (int i = 0; i < NAMES; i++) found[i] = 1'b0;
 
     if (!$value$plusargs("params=%s", file))
@@ -162,6 +166,7 @@ module romer_model #(
     flicker_sigma = param[FLICKER_SIGMA];
     out_sigma     = param[OUT_SIGMA];
     hold_sigma    = param[HOLD_SIGMA];
+    hold_memory   = param[HOLD_MEMORY];
     vcm           = vdd / 2.0;
   endtask
 
@@ -185,12 +190,21 @@ module romer_model #(
   real  cf;          // feedback capacitance of the range
   logic high;        // range of cf
   real  sense;       // frozen sense-node noise, differential
-  real  v;           // ideal output of the transfer
+  real  v;           // ideal output of the charge now on cf
   real  k_e;         // loop gain of the estimate
+  real  v_e;         // ideal output when ree opened
+  real  k_e_held;    // loop gain of that estimate
+  real  vo_e;        // estimate held on C_CLS
   real  vo;          // OTA output, differential
   real  vout;        // channel output, differential
-  real  held;        // hold capacitors, differential
-  logic tracking;
+  logic estimating;  // ree as the last evaluation saw it
+  real  taken_a;     // sample of pair A, from its last track
+  real  taken_b;
+  real  held_a;      // pair A on the buffer input, sample and memory
+  real  held_b;
+  logic holding_a;   // hde_a as the last hold evaluation saw it
+  logic holding_b;
+  real  out;         // OUT, differential
 
   initial begin
     void'($value$plusargs("noise=%d", noise));
@@ -198,18 +212,28 @@ module romer_model #(
     if (noise != 0 && noise != 1) $fatal(1, "romer_model: +noise=%0d is neither 0 nor 1", noise);
     read_params();
 
-    high     = 1'b0;
-    cf       = cf_unit;
-    sense    = 0.0;
-    v        = 0.0;
-    k_e      = 1.0;
-    vo       = 0.0;
-    vout     = 0.0;
-    held     = 0.0;
-    tracking = 1'b0;
-    ovl      = 1'b0;
-    outp     = vcm;
-    outn     = vcm;
+    high       = 1'b0;
+    cf         = cf_unit;
+    sense      = 0.0;
+    v          = 0.0;
+    k_e        = 1.0;
+    v_e        = 0.0;
+    k_e_held   = 1.0;
+    vo_e       = 0.0;
+    vo         = 0.0;
+    vout       = 0.0;
+    estimating = 1'b0;
+    taken_a    = 0.0;
+    taken_b    = 0.0;
+    held_a     = 0.0;
+    held_b     = 0.0;
+    holding_a  = 1'b0;
+    holding_b  = 1'b0;
+    out        = 0.0;
+    ovl        = 1'b0;
+    ovlv       = 1'b0;
+    outp       = vcm;
+    outn       = vcm;
   end
 
   function automatic real ota_gain(real vod);
@@ -222,73 +246,102 @@ module romer_model #(
     return vod;
   endfunction
 
-  // ------------------------------------------------------------------------------
-  // Sample phase
-  // ------------------------------------------------------------------------------
+  function automatic real magnitude(real vod);
+    return vod < 0.0 ? -vod : vod;
+  endfunction
 
-  // The range changes only while az is high, when Cf is reset
-  always @(az or rng)
-    if (az === 1'b1) begin
-      high = rng === 1'b1;
-      cf   = cf_unit * (high ? 4.0 : 1.0);
-      v    = 0.0;
-      vo   = 0.0;
-      vout = 0.0;
-    end
+  // ------------------------------------------------------------------------------
+  // Sense noise
+  // ------------------------------------------------------------------------------
 
   always @(negedge azi)
     if (azi === 1'b0) sense = noise * (sense_sigma * normal() + flicker_sigma * normal());
 
   // ------------------------------------------------------------------------------
-  // Estimate
-  // ------------------------------------------------------------------------------
-
-  always @(posedge x)
-    if (x === 1'b1) begin
-      v   = vexc * dc / cf + c_sense / cf * sense;
-      k_e = ota_gain(v) * (high ? beta_es_high : beta_es_low);
-      vo  = clipped(v / (1.0 + 1.0 / k_e));
-    end
-
-  always @(re or vo)
-    if (re === 1'b1) vout = vo;
-
-  always @(st or vo)
-    if (st === 1'b1) ovl = (vo > ovl_vod || vo < -ovl_vod);
-
-  // ------------------------------------------------------------------------------
-  // Level shift
+  // Charge amplifier
   // ------------------------------------------------------------------------------
 
   // Correlated level shifting: 1 + K_EQ = (1 + K_E)(1 + K_LS), after Shiah,
   // "Design Techniques for Low-Power Low-Noise CMOS Capacitive-Sensor Readout
-  // Circuits", Section 4.1, with the lambda of C_CLS held in beta_ls
-  always @(posedge ls)
-    if (ls === 1'b1)
-      vout = v * (1.0 - 1.0 / ((1.0 + k_e) * (1.0 + a_mid * (high ? beta_ls_high : beta_ls_low))));
+  // Circuits", Section 4.1, with the lambda of C_CLS held in beta_ls. Charge
+  // that arrives after ree opens (a shock) sees the level-shift loop alone.
+  // vo is then vout less the estimate on C_CLS, which the watch compares.
+  task automatic amplifier();
+    real k_ls, settled;
+    if (az === 1'b1) begin
+      // Cf reset, vo and vout on VCM; the range changes only here
+      high = rng === 1'b1;
+      cf   = cf_unit * (high ? 4.0 : 1.0);
+      v    = 0.0;
+      vo   = 0.0;
+      vout = 0.0;
+    end else begin
+      v = (x === 1'b1 ? vexc * dc / cf : 0.0) + c_sense / cf * sense;
 
-  always @(negedge tre)
-    if (tre === 1'b0) vout = vout + noise * out_sigma * normal();
+      if (re === 1'b1) begin
+        k_e  = ota_gain(v) * (high ? beta_es_high : beta_es_low);
+        vo   = clipped(v / (1.0 + 1.0 / k_e));
+        vout = vo;
+      end
+
+      if (estimating && ree !== 1'b1) begin
+        v_e      = v;
+        k_e_held = k_e;
+        vo_e     = vo;
+      end
+
+      if (ls === 1'b1) begin
+        k_ls    = a_mid * (high ? beta_ls_high : beta_ls_low);
+        settled = v - v_e / ((1.0 + k_e_held) * (1.0 + k_ls)) - (v - v_e) / (1.0 + k_ls);
+        vo      = clipped(settled - vo_e);
+        vout    = vo + vo_e;
+      end
+    end
+    estimating = ree === 1'b1;
+  endtask
+
+  always @(az or rng or x or dc or sense or re or ree or ls) amplifier();
 
   // ------------------------------------------------------------------------------
-  // Track and hold
+  // Overload comparators
   // ------------------------------------------------------------------------------
 
-  always @(posedge tr)
-    if (tr === 1'b1) tracking = 1'b1;
-
-  always @(negedge tr)
-    if (tr === 1'b0 && tracking) begin
-      held     = g_sh * vout + noise * hold_sigma * normal();
-      tracking = 1'b0;
+  // ovl on vo and ovlv on vout, transparent while st is high
+  always @(st or vo or vout)
+    if (st === 1'b1) begin
+      ovl  = magnitude(vo) > ovl_vod;
+      ovlv = magnitude(vout) > ovl_vod;
     end
 
-  // hd puts the bottom plates of C_H on the buffer outputs, so OUT follows
-  // whatever the hold capacitors take while hd is high
-  always @(hd or held)
-    if (hd === 1'b1) begin
-      outp = vcm + held / 2.0;
-      outn = vcm - held / 2.0;
-    end
+  // ------------------------------------------------------------------------------
+  // Ping-pong hold
+  // ------------------------------------------------------------------------------
+
+  // A tracking pair takes its sample when its top plate leaves VCM
+  function automatic real sample();
+    return g_sh * (vout + noise * out_sigma * normal()) + noise * hold_sigma * normal();
+  endfunction
+
+  always @(negedge tre_a)
+    if (tre_a === 1'b0 && tr_a === 1'b1) taken_a = sample();
+
+  always @(negedge tre_b)
+    if (tre_b === 1'b0 && tr_b === 1'b1) taken_b = sample();
+
+  // A pair that closes hde takes the hold and keeps hold_memory of the
+  // sample on OUT before it. OUT is the buffer's copy of the pair whose top
+  // plate is on the buffer input and bottom plate on OUT, and keeps its level
+  // while neither pair is.
+  always @(hde_a or hd_a or hde_b or hd_b) begin
+    if (hde_a === 1'b1 && !holding_a) held_a = taken_a + hold_memory * out;
+    if (hde_b === 1'b1 && !holding_b) held_b = taken_b + hold_memory * out;
+    holding_a = hde_a === 1'b1;
+    holding_b = hde_b === 1'b1;
+
+    if (hde_a === 1'b1 && hd_a === 1'b1)      out = held_a;
+    else if (hde_b === 1'b1 && hd_b === 1'b1) out = held_b;
+    outp = vcm + out / 2.0;
+    outn = vcm - out / 2.0;
+  end
 
 endmodule

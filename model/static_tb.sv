@@ -20,7 +20,8 @@ module static_tb;
   logic range = 1'b0;
   real  dc = 0.0;
 
-  logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over, ovl;
+  logic azi, az, ree, re, x, ls, valid, rng, st, over, ovl, ovlv;
+  logic tre_a, tr_a, hde_a, hd_a, tre_b, tr_b, hde_b, hd_b;
   real  outp, outn;
 
   romer_channel #(.NOISE(0)) channel (.*);
@@ -35,7 +36,8 @@ module static_tb;
   // Conversion on OUT
   // ------------------------------------------------------------------------------
 
-  // Each conversion is counted when x rises; hd puts the latest one on OUT
+  // Each conversion is counted when x rises; the pair that takes the hold at
+  // 31.5 puts the latest one on OUT
   int   conversions = 0;
   logic taken_range;
   int   shown = 0;
@@ -46,7 +48,7 @@ module static_tb;
     taken_range = rng;
   end
 
-  always @(posedge hd) begin
+  always @(posedge hde_a or posedge hde_b) begin
     shown       = conversions;
     shown_range = taken_range;
   end

@@ -22,7 +22,8 @@ module tone_tb;
   logic range = 1'b0;
   real  dc = 0.0;
 
-  logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over, ovl;
+  logic azi, az, ree, re, x, ls, valid, rng, st, over, ovl, ovlv;
+  logic tre_a, tr_a, hde_a, hd_a, tre_b, tr_b, hde_b, hd_b;
   real  outp, outn;
 
   romer_channel #(.NOISE(1)) channel (.*);
@@ -52,7 +53,7 @@ module tone_tb;
   real shown_dc;
 
   always @(posedge x) taken_dc = dc;
-  always @(posedge hd) shown_dc = taken_dc;
+  always @(posedge hde_a or posedge hde_b) shown_dc = taken_dc;
 
   // ------------------------------------------------------------------------------
   // Record

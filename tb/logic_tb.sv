@@ -12,14 +12,16 @@ module logic_tb;
   localparam int  PERIODS   = 64;
   localparam int  IN_RESET  = -1000;
 
-  // OUT is checked three times in a window: 22 normal windows, 3 overloaded
-  // ones, 3 after the reset, and twice before the reset in period 26
-  localparam int  VALID_SAMPLES = 77;
-  localparam int  OVER_SAMPLES  = 9;
+  // OUT is checked three times in a window: 33 whole windows before the
+  // reset and 4 after it, 8 of them overloaded, and once before the reset in
+  // period 34
+  localparam int  VALID_SAMPLES = 88;
+  localparam int  OVER_SAMPLES  = 24;
   localparam int  RESET_CHECKS  = 50;
 
   // Finite gain of the estimate and the level shift, and the hold gain,
-  // leave about 0.12% of full scale at the design values
+  // leave about 0.12% of full scale at the design values. The memory of the
+  // hold is part of the reference.
   localparam real FULL_SCALE = 0.8;
   localparam real TOLERANCE  = 0.002 * FULL_SCALE;
 
@@ -31,7 +33,7 @@ module logic_tb;
   // ------------------------------------------------------------------------------
 
   string params_file;
-  real   vdd, vexc, cf_unit, ovl_vod;
+  real   vdd, vexc, cf_unit, ovl_vod, hold_memory;
 
   function automatic real read_param(string name);
     string line, key;
@@ -55,6 +57,7 @@ module logic_tb;
     vexc    = read_param("vexc");
     cf_unit = read_param("cf_unit");
     ovl_vod = read_param("ovl_vod");
+    hold_memory = read_param("hold_memory");
   end
 
   // ------------------------------------------------------------------------------
@@ -66,7 +69,8 @@ module logic_tb;
   logic range = 1'b0;
   real  dc = 0.0;
 
-  logic azi, az, ree, re, x, ls, tre, tr, hd, valid, rng, st, over, ovl;
+  logic azi, az, ree, re, x, ls, valid, rng, st, over, ovl, ovlv;
+  logic tre_a, tr_a, hde_a, hd_a, tre_b, tr_b, hde_b, hd_b;
   real  outp, outn;
 
   romer_channel #(.NOISE(0)) channel (.*);
@@ -83,9 +87,10 @@ module logic_tb;
   realtime edge_time = 0;
   logic    range_next = 1'b0;
 
-  // Each period's conversion takes dc when x rises at 5.5. expected_out is
-  // what OUT holds in the next period: its own value, or the last normal
-  // one when it is overloaded.
+  // Each period's conversion takes dc when x rises at 5.5, unless a shock
+  // moves it after the strobe. expected_out is what OUT holds in the next
+  // period: the conversion with the memory of the sample before it, or the
+  // last normal one when the period is overloaded.
   logic range_of     [PERIODS];
   real  ideal        [PERIODS];
   logic overloaded   [PERIODS];
@@ -131,23 +136,51 @@ module logic_tb;
   always @(posedge clk) begin
     #(0.25 * TICK);
     if (position >= 0 && position % 32 == 5) take_conversion(position / 32);
+    if (position >= 0 && position % 32 == 31) hand_over(position / 32);
   end
 
+  function automatic real magnitude(real value);
+    return value > 0.0 ? value : -value;
+  endfunction
+
+  function automatic logic near_threshold(real vod);
+    return magnitude(vod) > (1.0 - OVERLOAD_MARGIN) * ovl_vod
+           && magnitude(vod) < (1.0 + OVERLOAD_MARGIN) * ovl_vod;
+  endfunction
+
+  function automatic real converted(int k, real dc_now);
+    return vexc * dc_now / (cf_unit * (range_of[k] ? 4.0 : 1.0));
+  endfunction
+
   task automatic take_conversion(int k);
-    real cf, magnitude;
     if (k >= PERIODS) begin
       fail("the stimulus ran past the reference's periods");
       return;
     end
-    cf            = cf_unit * (range_of[k] ? 4.0 : 1.0);
-    ideal[k]      = vexc * dc / cf;
-    magnitude     = ideal[k] > 0.0 ? ideal[k] : -ideal[k];
-    overloaded[k] = magnitude > ovl_vod;
-    if (magnitude > (1.0 - OVERLOAD_MARGIN) * ovl_vod && magnitude < (1.0 + OVERLOAD_MARGIN) * ovl_vod)
+    ideal[k]      = converted(k, dc);
+    overloaded[k] = magnitude(ideal[k]) > ovl_vod;
+    if (near_threshold(ideal[k]))
       fail($sformatf("planned %0.2f fF is too near the overload threshold", dc * 1e15));
-    if (!overloaded[k])  expected_out[k] = ideal[k];
-    else if (k > 0)      expected_out[k] = expected_out[k - 1];
-    else                 expected_out[k] = 0.0;
+  endtask
+
+  // A shock after the strobe must trip the comparator on vout or the one on
+  // vo, which sees the shock less the estimate that C_CLS holds
+  task automatic take_shock(int k);
+    real vout_shock, vo_shock;
+    vout_shock = converted(k, dc);
+    vo_shock   = vout_shock - ideal[k];
+    if (near_threshold(vout_shock) || near_threshold(vo_shock))
+      fail($sformatf("planned shock to %0.2f fF is too near the overload threshold", dc * 1e15));
+    if (magnitude(vout_shock) < ovl_vod && magnitude(vo_shock) < ovl_vod)
+      fail($sformatf("planned shock to %0.2f fF trips neither comparator", dc * 1e15));
+    overloaded[k] = 1'b1;
+  endtask
+
+  // The pair that takes the hold at 31.5 keeps hold_memory of OUT before it
+  task automatic hand_over(int k);
+    real shown;
+    shown = k > 0 ? expected_out[k - 1] : 0.0;
+    expected_out[k] = overloaded[k] ? shown : ideal[k] + hold_memory * shown;
   endtask
 
   // ------------------------------------------------------------------------------
@@ -158,7 +191,7 @@ module logic_tb;
   int over_samples  = 0;
   int reset_checks  = 0;
 
-  // VALID and OVER from tick 0.5 to 19.5 of period k name the conversion of
+  // VALID and OVER from tick 0.5 to 30.5 of period k name the conversion of
   // period k - 1, once a whole period has run since the release
   task automatic check_levels(int half);
     int   k;
@@ -166,13 +199,13 @@ module logic_tb;
     real  vod;
 
     k      = position >= 0 ? position / 32 : -1;
-    window = k >= 1 && half >= 1 && half < 39;
+    window = k >= 1 && half >= 1 && half < 61;
     valid_expected = window ? !overloaded[k - 1] : 1'b0;
     over_expected  = window ? overloaded[k - 1] : 1'b0;
     vod = outp - outn;
 
-    if ($isunknown(valid) || $isunknown(over) || $isunknown(ovl))
-      fail($sformatf("VALID is %b, OVER is %b and OVL is %b", valid, over, ovl));
+    if ($isunknown(valid) || $isunknown(over) || $isunknown(ovl) || $isunknown(ovlv))
+      fail($sformatf("VALID is %b, OVER is %b, OVL is %b and OVLV is %b", valid, over, ovl, ovlv));
     if (!(outp >= 0.0 && outp <= vdd && outn >= 0.0 && outn <= vdd))
       fail($sformatf("OUTP %g V or OUTN %g V is outside the rails", outp, outn));
 
@@ -183,18 +216,13 @@ module logic_tb;
     if (rst_n !== 1'b1) reset_checks++;
 
     // OUT at the rise, the middle and the end of the window
-    if (window && (half == 1 || half == 20 || half == 38)) begin
-      if (valid_expected) begin
-        valid_samples++;
-        if (vod - ideal[k - 1] > TOLERANCE || ideal[k - 1] - vod > TOLERANCE)
-          fail($sformatf("OUT is %0.6f V for %0.6f V of conversion %0d, range %0d",
-                         vod, ideal[k - 1], k - 1, range_of[k - 1]));
-      end else begin
-        over_samples++;
-        if (vod - expected_out[k - 1] > TOLERANCE || expected_out[k - 1] - vod > TOLERANCE)
-          fail($sformatf("OUT is %0.6f V in the overloaded slot of conversion %0d, last normal sample %0.6f V",
-                         vod, k - 1, expected_out[k - 1]));
-      end
+    if (window && (half == 1 || half == 30 || half == 60)) begin
+      if (valid_expected) valid_samples++;
+      else over_samples++;
+      if (magnitude(vod - expected_out[k - 1]) > TOLERANCE)
+        fail($sformatf("OUT is %0.6f V with %s high for conversion %0d (%0.6f V), range %0d",
+                       vod, valid_expected ? "VALID" : "OVER", k - 1, expected_out[k - 1],
+                       range_of[k - 1]));
     end
   endtask
 
@@ -219,6 +247,13 @@ module logic_tb;
   task automatic convert(int period, real dc_ff);
     at(period, 2.3);
     dc = dc_ff * 1e-15;
+  endtask
+
+  // dC jumps after the strobe at 18.5 and stays to the next conversion
+  task automatic shock(int period, real tick, real dc_ff);
+    at(period, tick);
+    dc = dc_ff * 1e-15;
+    take_shock(period);
   endtask
 
   initial begin
@@ -261,8 +296,8 @@ module logic_tb;
     at(17, 0.2);
     range = 1'b0;
 
-    // Overloads of both signs in the low range, each followed by a normal
-    // conversion
+    // Overloads of the estimate of both signs in the low range, each followed
+    // by a normal conversion
     convert(19, 15.0);
     convert(20, 40.0);
     convert(21, 8.0);
@@ -270,19 +305,36 @@ module logic_tb;
     convert(23, -40.0);
     convert(24, -22.0);
 
-    // Reset in the middle of period 26, released at an odd time with RANGE
+    // Shocks of both signs after the strobe: early and late in the watch of
+    // the level shift, and between the strobe and the watch
+    convert(25, 15.0);
+    shock(25, 21.3, 45.0);
+    convert(26, -9.0);
+    convert(27, 12.0);
+    shock(27, 26.3, -30.0);
+    convert(28, -20.0);
+    convert(29, -6.0);
+    shock(29, 30.2, -50.0);
+    convert(30, 24.0);
+    convert(31, 5.0);
+    shock(31, 19.2, 44.0);
+    convert(32, -24.0);
+
+    // Reset in the middle of period 34, released at an odd time with RANGE
     // changed while it is held
-    convert(25, 6.0);
-    at(26, 13.3);
+    convert(33, 6.0);
+    at(34, 13.3);
     rst_n = 1'b0;
     #(1.3 * TICK) range = 1'b1;
     dc = 50.0e-15;
     #(1.6 * TICK) rst_n = 1'b1;
 
-    // Two conversions after the release
+    // Conversions after the release in the high range, and a shock there
     convert(1, -75.0);
     convert(2, 30.0);
-    at(4, 0.0);
+    shock(2, 24.3, -180.0);
+    convert(3, 90.0);
+    at(5, 0.0);
 
     if (valid_samples != VALID_SAMPLES)
       fail($sformatf("%0d VALID samples were checked, the plan has %0d", valid_samples, VALID_SAMPLES));
@@ -297,7 +349,7 @@ module logic_tb;
   end
 
   initial begin
-    #(RELEASE + 40 * 32 * TICK);
+    #(RELEASE + 48 * 32 * TICK);
     fail("the stimulus did not finish");
     $display("failures = %0d", failures);
     $finish;

@@ -161,15 +161,16 @@ def read_case_params():
     return values
 
 
-def expected(p, dc, high):
-    """Held output of the equations, written out here on their own."""
+def expected(p, dc, high, before=0.0):
+    """Held output of the equations, written out here on their own, after the
+    sample before on OUT."""
     units = 4 if high else 1
     cf = units * p["cf_unit"]
     v = p["vexc"] * dc / cf
     a = 1 / (1 / p["a_mid"] + (1 / p["a_end"] - 1 / p["a_mid"]) * (v / 0.84) ** 2)
     k_e = a * p["beta_es_high" if high else "beta_es_low"]
     k_ls = p["a_mid"] * p["beta_ls_high" if high else "beta_ls_low"]
-    return p["g_sh"] * v * (1 - 1 / ((1 + k_e) * (1 + k_ls)))
+    return p["g_sh"] * v * (1 - 1 / ((1 + k_e) * (1 + k_ls))) + p["hold_memory"] * before
 
 
 def test_model_follows_its_equations(tmp_path):
@@ -181,6 +182,8 @@ def test_model_follows_its_equations(tmp_path):
                                   f"+points={tmp_path / 'points.txt'}", f"+out={out}", "+noise=0"])
     rows = M.read_rows(out, 3)
     params = read_case_params()
+    before = 0.0
     for (level, dc), row in zip(points, rows):
         assert row[0] == level and row[1] == dc
-        assert row[2] == pytest.approx(expected(params, dc * 1e-15, level == 1), abs=1e-9)
+        assert row[2] == pytest.approx(expected(params, dc * 1e-15, level == 1, before), rel=0, abs=1e-9)
+        before = row[2]
