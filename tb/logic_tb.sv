@@ -220,9 +220,8 @@ module logic_tb;
       if (valid_expected) valid_samples++;
       else over_samples++;
       if (magnitude(vod - expected_out[k - 1]) > TOLERANCE)
-        fail($sformatf("OUT is %0.6f V with %s high for conversion %0d (%0.6f V), range %0d",
-                       vod, valid_expected ? "VALID" : "OVER", k - 1, expected_out[k - 1],
-                       range_of[k - 1]));
+        fail($sformatf("OUT is %0.6f V in the slot of conversion %0d, expected %0.6f V, range %0d",
+                       vod, k - 1, expected_out[k - 1], range_of[k - 1]));
     end
   endtask
 
