@@ -29,8 +29,15 @@ from .wave import WaveError, read_table
 
 VEXC = 0.9
 POINTS_FF = (-20.0, 0.0, 20.0)
+LOOP_FREQUENCY = 100.0
+
+# Constants of the design, not block runs at the corner: vod_swing from the
+# folded cascode's output range, ovl_vod from the ovd trip point, and
+# hold_memory from the ping-pong hold's scratch deck at tt (1.0 mV kept of a
+# full-scale 0.8 V sample)
 LOGIC_THRESHOLD = 9 / 11           # ovd trip point as a share of VDD
-SWING_MARGIN = 0.25                # folded-cascode output range from each rail
+SWING_MARGIN = 0.25                # output range from each rail, in V
+HOLD_MEMORY = 1.0e-3 / 0.8
 
 TONE_FREQUENCY = 500.0
 TONE_AMPLITUDE_FF = 20.0
@@ -102,18 +109,30 @@ def hold_gain(log):
     return value
 
 
+def frequency_row(table, name):
+    """Index of the one row of an ac table at LOOP_FREQUENCY."""
+    rows = np.nonzero(np.isclose(table["frequency"], LOOP_FREQUENCY, rtol=1e-6, atol=0))[0]
+    if len(rows) != 1:
+        raise BenchError(f"{name} holds {len(rows)} rows at {LOOP_FREQUENCY:g} Hz, not one")
+    return rows[0]
+
+
 def loop_gains(folder):
-    """Loop gain at 100 Hz of each configuration, taken as real and positive."""
+    """Loop gain at LOOP_FREQUENCY of each configuration, taken as real and positive."""
     cases = ("esl", "esh", "lsl", "lsh")
     voltage = read_table(Path(folder) / "loop_voltage.txt",
                          tuple(f"v{case}" for case in cases), complex_names=tuple(f"v{case}" for case in cases))
     current = read_table(Path(folder) / "loop_current.txt",
                          tuple(f"i{case}" for case in cases), complex_names=tuple(f"i{case}" for case in cases))
+    row = frequency_row(voltage, "loop_voltage.txt")
+    if frequency_row(current, "loop_current.txt") != row:
+        raise BenchError("the two loop tables hold their point at different rows")
     gains = {}
     for case in cases:
-        gain = complex(loop_gain(voltage[f"v{case}"], current[f"i{case}"])[0])
+        gain = complex(loop_gain(voltage[f"v{case}"], current[f"i{case}"])[row])
         if gain.real <= 1 or abs(gain.imag) > 0.2 * gain.real:
-            raise BenchError(f"loop gain {gain:.4g} in {case} is not that of a working loop at 100 Hz")
+            raise BenchError(f"loop gain {gain:.4g} in {case} is not that of a working loop "
+                             f"at {LOOP_FREQUENCY:g} Hz")
         gains[case] = gain.real
     return gains
 
@@ -136,9 +155,10 @@ def noise_runs(folder, header, netlist, root):
 
 
 def static_points(folder, vdd):
-    """The last held sample of each dC of the static run, as (dc in F, vod)."""
-    table = read_table(Path(folder) / "wave.txt", ("valid", "vod", "dc", "range"))
-    held = S.held_samples(table, vdd)
+    """The last held sample of each dC of the static run, as (dc in F, vod).
+    Every step of dC must be held with OVER low."""
+    table = read_table(Path(folder) / "wave.txt", ("valid", "over", "vod", "dc", "range"))
+    held = S.static_samples(table, vdd)
     last = {}
     for sample in held:
         if sample.range != 0:
@@ -178,18 +198,19 @@ def parameters(vdd, cf_unit, gains, a_mid, a_end, g_sh, volts, cside):
         "beta_ls_low":   gains["lsl"] / a_mid,
         "beta_ls_high":  gains["lsh"] / a_mid,
         "g_sh":          g_sh,
-        "vod_swing":     2 * (vdd / 2 - SWING_MARGIN),
-        "ovl_vod":       2 * (LOGIC_THRESHOLD - 0.5) * vdd,
+        "vod_swing":     2 * (vdd / 2 - SWING_MARGIN),      # constant, not a block run
+        "ovl_vod":       2 * (LOGIC_THRESHOLD - 0.5) * vdd,  # constant, not a block run
         "sense_sigma":   float(np.sqrt(volts["az"])),
         "flicker_sigma": float(np.sqrt(volts["flicker"])),
         "out_sigma":     float(np.sqrt(volts["level"])),
         "hold_sigma":    float(np.sqrt(volts["hold"])),
+        "hold_memory":   HOLD_MEMORY,                       # constant, not a block run
     }
 
 
 def write_parameters(path, params, corner):
     lines = [f"# romer_model parameters at {corner}, written by python3 -m romer.modelbench",
-             "# from block runs at that corner"]
+             "# from block runs at that corner, except vod_swing, ovl_vod and hold_memory"]
     lines += [f"{name:14s} {value:.9e}" for name, value in params.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 

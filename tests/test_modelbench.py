@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from romer import modelbench as M
+from romer import samples as S
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -59,6 +60,24 @@ def test_static_points_need_all_three(tmp_path):
         M.static_points(folder, VDD)
 
 
+def test_static_points_refuse_a_sample_flagged_over(tmp_path):
+    folder = tmp_path / "case"
+    shutil.copytree(CASES / "model_static", folder)
+    path = folder / "wave.txt"
+    lines = path.read_text().splitlines()
+    names = lines[1].split()
+    valid, over, vod = (names.index(name) for name in ("valid", "over", "vod"))
+    rows = lines[:2]
+    for line in lines[2:]:
+        fields = line.split()
+        if fields[valid] == "1.8" and fields[vod] == "0.001":
+            fields[valid], fields[over] = "0", "1.8"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(S.SampleError):
+        M.static_points(folder, VDD)
+
+
 def test_slope_needs_two_values():
     with pytest.raises(M.BenchError):
         M.slope([(1e-15, 0.1), (1e-15, 0.2)])
@@ -68,16 +87,20 @@ def test_slope_needs_two_values():
 # Block runs
 # ------------------------------------------------------------------------------
 
-def loop_tables(folder, gains):
-    """Tables whose two injections give the loop gains asked for: with no
-    current the load side moves by v, and the probe current is -1 - v + s
-    where s = -T / (1 + T) - v sets T."""
+def loop_tables(folder, gains, frequencies=(100, 200, 300)):
+    """Tables whose two injections give the loop gains asked for at 100 Hz,
+    falling as 1/f above it: with no current the load side moves by v, and
+    the probe current is -1 - v + s where s = -T / (1 + T) - v sets T."""
     cases = ("esl", "esh", "lsl", "lsh")
     voltage = {case: 0.01 * (k + 1) for k, case in enumerate(cases)}
-    current = {case: -gains[case] / (1 + gains[case]) - voltage[case] for case in cases}
-    for name, prefix, values in (("loop_voltage.txt", "v", voltage), ("loop_current.txt", "i", current)):
+    tables = {"loop_voltage.txt": ("v", []), "loop_current.txt": ("i", [])}
+    for f in frequencies:
+        gain = {case: gains[case] * 100 / f for case in cases}
+        current = {case: -gain[case] / (1 + gain[case]) - voltage[case] for case in cases}
+        for name, values in (("loop_voltage.txt", voltage), ("loop_current.txt", current)):
+            tables[name][1].append(f" {f:.6e} " + " ".join(f"{values[case]:.12e} 0" for case in cases))
+    for name, (prefix, rows) in tables.items():
         header = " frequency " + " ".join(f"{prefix}{case} {prefix}{case}" for case in cases)
-        rows = [f" {f:.6e} " + " ".join(f"{values[case]:.12e} 0" for case in cases) for f in (100, 200, 300)]
         (folder / name).write_text("\n".join([header] + rows) + "\n")
 
 
@@ -87,6 +110,20 @@ def test_loop_gains_by_configuration(tmp_path):
     gains = M.loop_gains(tmp_path)
     for case, value in wanted.items():
         assert gains[case] == pytest.approx(value, rel=1e-9)
+
+
+def test_loop_gains_are_read_at_100_hz_wherever_the_row_is(tmp_path):
+    wanted = {"esl": 104.0, "esh": 415.0, "lsl": 90.0, "lsh": 353.0}
+    loop_tables(tmp_path, wanted, frequencies=(50, 100, 200))
+    gains = M.loop_gains(tmp_path)
+    for case, value in wanted.items():
+        assert gains[case] == pytest.approx(value, rel=1e-9)
+
+
+def test_loop_gains_need_a_point_at_100_hz(tmp_path):
+    loop_tables(tmp_path, {"esl": 104.0, "esh": 415.0, "lsl": 90.0, "lsh": 353.0}, frequencies=(200, 300))
+    with pytest.raises(M.BenchError):
+        M.loop_gains(tmp_path)
 
 
 def test_a_dead_loop_fails(tmp_path):
@@ -146,6 +183,7 @@ def test_parameters_from_block_runs():
     assert params["sense_sigma"] == pytest.approx(6.32455532e-5)
     assert params["out_sigma"] == pytest.approx(1e-3)
     assert params["a_end"] == 5e3 and params["c_sense"] == 3e-12
+    assert params["hold_memory"] == pytest.approx(1.0e-3 / 0.8, rel=1e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -187,3 +225,59 @@ def test_model_follows_its_equations(tmp_path):
         assert row[0] == level and row[1] == dc
         assert row[2] == pytest.approx(expected(params, dc * 1e-15, level == 1, before), rel=0, abs=1e-9)
         before = row[2]
+
+
+def test_model_static_points_keep_their_sign(tmp_path):
+    params = read_case_params()
+    points = M.model_static(tmp_path, ROOT, CASES / "model_typical.params")
+    assert [round(dc * 1e15, 9) for dc, _ in points] == [-20.0, 0.0, 20.0]
+    before = 0.0
+    for dc, vod in points:
+        value = expected(params, dc, False, before)
+        assert vod == pytest.approx(value, rel=0, abs=1e-9)
+        before = value
+    assert M.slope(points) == pytest.approx(params["vexc"] / params["cf_unit"], rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# The parameter copy against its generating run
+# ------------------------------------------------------------------------------
+
+def parameter_lines(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            values[fields[0]] = fields[1]
+    return values
+
+
+def printed_step(text):
+    """Half a unit of the last digit printed in text."""
+    mantissa, _, exponent = text.lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 0.5 * 10 ** (int(exponent or 0) - decimals)
+
+
+def test_parameter_copy_is_labelled_with_its_run():
+    head = (CASES / "model_typical.params").read_text().split("\n\n")[1]
+    for word in ("signoff sim signoff/romer.toml model --corner tt", "commit", "extracted", "schematic"):
+        assert word in head, word
+
+
+def test_parameter_copy_matches_a_fresh_model_bench_run():
+    runs = [path for path in (ROOT / "build" / "signoff").glob("*/model.params")
+            if path.read_text().startswith("# romer_model parameters at tt,")]
+    if not runs:
+        pytest.skip("no model.params of a model-bench run at tt under build/signoff")
+    fresh = parameter_lines(max(runs, key=lambda path: path.stat().st_mtime))
+    copy = parameter_lines(CASES / "model_typical.params")
+    assert sorted(copy) == sorted(fresh)
+    for name, text in copy.items():
+        assert abs(float(text) - float(fresh[name])) <= printed_step(text), name
+
+
+def test_printed_step():
+    assert printed_step("1.099520928e+04") == pytest.approx(0.5e-5, rel=1e-12)
+    assert printed_step("2.8125e-14") == pytest.approx(0.5e-18, rel=1e-12)
+    assert printed_step("0.25") == pytest.approx(0.005, rel=1e-12)

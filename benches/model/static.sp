@@ -26,16 +26,18 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* The sample of conversion 3 is taken 18 ticks into period 4, at 54.7 us
+* The sample of conversion 3 is read 29.5 ticks into period 4, at 58.28 us.
+* OVER is saved, so a flagged sample fails the run.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(outp) v(outn) v(dc) v(range)
-tran 10n 55.5u
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range)
+tran 10n 58.6u
 let valid = v(valid)
+let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-wrdata wave.txt valid vod dc range
+wrdata wave.txt valid over vod dc range
 .endc
 .end
