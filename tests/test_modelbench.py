@@ -266,7 +266,7 @@ def test_parameter_copy_is_labelled_with_its_run():
 
 
 def test_parameter_copy_matches_a_fresh_model_bench_run():
-    runs = [path for path in (ROOT / "build" / "signoff").glob("*/model.params")
+    runs = [path for path in (ROOT / "build" / "signoff").rglob("model.params")
             if path.read_text().startswith("# romer_model parameters at tt,")]
     if not runs:
         pytest.skip("no model.params of a model-bench run at tt under build/signoff")
