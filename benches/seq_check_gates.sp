@@ -3,7 +3,8 @@ seq_check_gates: sequencer on sky130_fd_sc_hd cells, edges and supply current
 * seq_check_gates.sp  gate-level sequencer, edges and supply current
 * ------------------------------------------------------------------------------
 
-* By hand: export ROOT as the project root, then make build/seq/seq_gates.spice.
+* Run outside signoff as ngspice -b benches/seq_check_gates.sp after make seq,
+* with ROOT exported as the project root.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -33,17 +34,23 @@ rrange range_src RANGE 50
 * estimated wire load
 crange RANGE 0 20f
 
-* No overload, so the phases keep their normal table
+* No overload, so the phases keep their normal table and the hold pairs
+* swap every period
 vovl ovl_src 0 0
 rovl ovl_src OVL 50
 * estimated wire load
 covl OVL 0 20f
+vovlv ovlv_src 0 0
+rovlv ovlv_src OVLV 50
+* estimated wire load
+covlv OVLV 0 20f
 
 * ------------------------------------------------------------------------------
 * Sequencer
 * ------------------------------------------------------------------------------
 
-xseq VDD 0 CLK RST_N RANGE OVL AZI AZ REE RE X LS TRE TR HD VALID RNG ST OVER seq
+xseq VDD 0 CLK RST_N RANGE OVL OVLV AZI AZ REE RE X LS TREA TRA HDEA HDA TREB TRB HDEB HDB
++ VALID RNG ST OVER seq
 vdd VDD 0 {vdd}
 
 * estimated wire loads of the phase lines
@@ -53,9 +60,14 @@ cree   REE   0 50f
 cre    RE    0 50f
 cx     X     0 50f
 cls    LS    0 50f
-ctre   TRE   0 50f
-ctr    TR    0 50f
-chd    HD    0 50f
+ctrea  TREA  0 50f
+ctra   TRA   0 50f
+chdea  HDEA  0 50f
+chda   HDA   0 50f
+ctreb  TREB  0 50f
+ctrb   TRB   0 50f
+chdeb  HDEB  0 50f
+chdb   HDB   0 50f
 cvalid VALID 0 50f
 crng   RNG   0 50f
 cst    ST    0 50f
@@ -84,6 +96,10 @@ cover  OVER  0 50f
 * Edges of the second period after release
 * ------------------------------------------------------------------------------
 
+* Pair A tracks in the second period and takes the hold at its 31.5; pair B
+* holds, lets go of the buffer input at 31.0 and leaves OUT at 0.5 of the
+* third. st rises twice, for the strobe at 18.0 and the watch at 21.0.
+
 .meas tran t_start when v(CLK)={vdd/2} rise=39
 .meas tran t_azi_r   when v(AZI)={vdd/2}   rise=1 td=12.1u
 .meas tran t_azi_f   when v(AZI)={vdd/2}   fall=1 td=12.1u
@@ -97,16 +113,21 @@ cover  OVER  0 50f
 .meas tran t_x_r     when v(X)={vdd/2}     rise=1 td=12.1u
 .meas tran t_ls_r    when v(LS)={vdd/2}    rise=1 td=12.1u
 .meas tran t_ls_f    when v(LS)={vdd/2}    fall=1 td=12.1u
-.meas tran t_tre_r   when v(TRE)={vdd/2}   rise=1 td=12.1u
-.meas tran t_tre_f   when v(TRE)={vdd/2}   fall=1 td=12.1u
-.meas tran t_tr_r    when v(TR)={vdd/2}    rise=1 td=12.1u
-.meas tran t_tr_f    when v(TR)={vdd/2}    fall=1 td=12.1u
-.meas tran t_hd_f    when v(HD)={vdd/2}    fall=1 td=12.1u
-.meas tran t_hd_r    when v(HD)={vdd/2}    rise=1 td=12.1u
+.meas tran t_trea_r  when v(TREA)={vdd/2}  rise=1 td=12.1u
+.meas tran t_trea_f  when v(TREA)={vdd/2}  fall=1 td=12.1u
+.meas tran t_tra_r   when v(TRA)={vdd/2}   rise=1 td=12.1u
+.meas tran t_tra_f   when v(TRA)={vdd/2}   fall=1 td=12.1u
+.meas tran t_hdea_r  when v(HDEA)={vdd/2}  rise=1 td=12.1u
+.meas tran t_hda_f   when v(HDA)={vdd/2}   fall=1 td=12.1u
+.meas tran t_hda_r   when v(HDA)={vdd/2}   rise=1 td=12.1u
+.meas tran t_hdeb_f  when v(HDEB)={vdd/2}  fall=1 td=12.1u
+.meas tran t_hdb_f   when v(HDB)={vdd/2}   fall=1 td=12.1u
 .meas tran t_valid_r when v(VALID)={vdd/2} rise=1 td=12.1u
 .meas tran t_valid_f when v(VALID)={vdd/2} fall=1 td=12.1u
 .meas tran t_st_r    when v(ST)={vdd/2}    rise=1 td=12.1u
 .meas tran t_st_f    when v(ST)={vdd/2}    fall=1 td=12.1u
+.meas tran t_watch_r when v(ST)={vdd/2}    rise=2 td=12.1u
+.meas tran t_watch_f when v(ST)={vdd/2}    fall=2 td=12.1u
 .meas tran t_rng_r   when v(RNG)={vdd/2}   rise=1
 .meas tran t_valid_1 when v(VALID)={vdd/2} rise=1
 
@@ -122,16 +143,21 @@ cover  OVER  0 50f
 .meas tran x_rise_ns     param='(t_x_r-t_start)*1e9'
 .meas tran ls_rise_ns    param='(t_ls_r-t_start)*1e9'
 .meas tran ls_fall_ns    param='(t_ls_f-t_start)*1e9'
-.meas tran tre_rise_ns   param='(t_tre_r-t_start)*1e9'
-.meas tran tre_fall_ns   param='(t_tre_f-t_start)*1e9'
-.meas tran tr_rise_ns    param='(t_tr_r-t_start)*1e9'
-.meas tran tr_fall_ns    param='(t_tr_f-t_start)*1e9'
-.meas tran hd_fall_ns    param='(t_hd_f-t_start)*1e9'
-.meas tran hd_rise_ns    param='(t_hd_r-t_start)*1e9'
+.meas tran trea_rise_ns  param='(t_trea_r-t_start)*1e9'
+.meas tran trea_fall_ns  param='(t_trea_f-t_start)*1e9'
+.meas tran tra_rise_ns   param='(t_tra_r-t_start)*1e9'
+.meas tran tra_fall_ns   param='(t_tra_f-t_start)*1e9'
+.meas tran hdea_rise_ns  param='(t_hdea_r-t_start)*1e9'
+.meas tran hda_fall_ns   param='(t_hda_f-t_start)*1e9'
+.meas tran hda_rise_ns   param='(t_hda_r-t_start)*1e9'
+.meas tran hdeb_fall_ns  param='(t_hdeb_f-t_start)*1e9'
+.meas tran hdb_fall_ns   param='(t_hdb_f-t_start)*1e9'
 .meas tran valid_rise_ns param='(t_valid_r-t_start)*1e9'
 .meas tran valid_fall_ns param='(t_valid_f-t_start)*1e9'
 .meas tran st_rise_ns    param='(t_st_r-t_start)*1e9'
 .meas tran st_fall_ns    param='(t_st_f-t_start)*1e9'
+.meas tran watch_rise_ns param='(t_watch_r-t_start)*1e9'
+.meas tran watch_fall_ns param='(t_watch_f-t_start)*1e9'
 .meas tran rng_rise_ns   param='(t_rng_r-t_start)*1e9'
 .meas tran valid_first_us param='t_valid_1*1e6'
 

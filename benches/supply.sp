@@ -19,7 +19,8 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* Averaged over periods 1 and 2, which start at 19.0625 and 39.0625 us
+* Averaged over periods 1 and 2, from the start of period 1 at 19.0625 us to
+* the end of period 2 at 39.0625 us
 .control
 save i(vsup)
 tran 10n 39.1u
