@@ -620,3 +620,94 @@ pytest.approx adds an absolute tolerance of 1e-12 to its relative one, so
 every comparison of a capacitance in femtofarads or a density in aF/rtHz
 passed whatever the value. The tests of the estimate now set abs=0, and each
 of the eight changes, applied to a scratch copy of the code, fails a test.
+
+16. Sequencer and model of the ping-pong hold
+=============================================
+
+The figures of this section come from ``bash tb/run.sh`` and from the model
+bench at tt (``signoff sim signoff/romer.toml model --corner tt``) on commit
+6c0ba78, with ctcore extracted and every other cell as its schematic. That
+run took benches/frozen.spice, benches/model/loop.sp and benches/sh_hold.spice
+from scratch copies on the ping-pong hold's ports.
+
+16.1 Sequencer testbench
+------------------------
+
+tb/seq_tb.sv derives the level of every output from the half tick, the
+overload plan of the period and the hold pair that the plan implies, and
+checks it after every clock edge and before the next. It runs three
+releases. The plan raises the strobe's decision on ovl, on ovlv and on both,
+puts one shock on each falling edge of the watch from 21.5 to 30.5 on the
+two lines in turn, holds a shock to the next strobe, and pulses both lines
+across the falling edges at 0.5, 17.5, 19.5, 20.5 and 31.5, which no
+decision reads. A reset in the level shift with OVL still high leaves the
+lines high at 30.5 after the release, and the first hand-over is then
+skipped as after an overloaded period. The testbench also follows which
+period each pair sampled, so VALID must show the sample of the period before
+and OVER the last normal one.
+
+Each of fourteen single changes to a scratch copy of rtl/seq.sv (watch one
+edge late or short, ls not opened by a shock, the hold handed over or let go
+in an overloaded period, recover a tick late, x kept, VALID falling a tick
+early, one line left out of either decision, the released pair left on OUT,
+a wrong reset level of tre_b, a stale OVER, rng loaded at 1.5) gave between
+48 and 30700 sequence failures. An unreset hd_a gave unknown_outputs = 1.
+
+16.2 Channel model
+------------------
+
+model/romer.sv follows the phases of the sequencer, and the charge amplifier
+is evaluated again whenever a phase or dC moves, so a shock after the strobe
+reaches vo and vout. The model's steps are listed below.
+
+=====================  =====================================================
+Phase                  Model
+=====================  =====================================================
+az high                Cf reset and range taken, vo = vout = 0
+re high                vo = v / (1 + 1/K_E), clipped to vod_swing; vout = vo
+ree opens              v_E, K_E and vo_E held on C_CLS
+ls high                vout = v - v_E/((1+K_E)(1+K_LS)) - (v - v_E)/(1+K_LS)
+                       and vo = vout - vo_E, vo clipped
+st high                ovl = abs(vo) > ovl_vod, ovlv = abs(vout) > ovl_vod
+tre of a pair opens    sample = g_sh (vout + out noise) + hold noise
+hde of a pair closes   held = sample + hold_memory x OUT
+hde and hd high        OUT = held of that pair
+=====================  =====================================================
+
+hold_memory is 1.25e-3, the 1.0 mV of a full-scale 0.8 V sample that the
+held output kept after a reversal in the scratch deck of note 13.2. It is a
+constant of the model bench, as are vod_swing and ovl_vod, and it is worth
+its place because it takes 0.125% FS of the 0.2% FS that the logic bench
+allows. The model bench's hold gain comes from two held samples of opposite
+sign, so it carries about half of hold_memory as well.
+
+The model bench at tt printed sens_agree_pct = 0.3695 (31.857 mV/fF from the
+transistors, 31.974 mV/fF from the model) and sndr_db = 35.45. The logic
+bench runs the model with the parameters of that run through 37 windows,
+8 of them overloaded by the estimate or by a shock of either sign after the
+strobe, and printed failures = 0.
+
+16.3 Loop gain read from the first row
+--------------------------------------
+
+The model bench read the loop gains from the first row of the ac tables,
+and the tables of its test held one gain at every frequency, so a read at
+200 Hz passed. The gains are now read from the row at 100 Hz, and the test
+tables fall as 1/f above it.
+
+16.4 Flagged samples in the model bench's static points
+-------------------------------------------------------
+
+The static points of the model bench were taken by held_samples, which
+holds an OVER-flagged sample like a VALID one, and benches/model/static.sp
+did not save OVER. The deck now saves it, runs to 58.6 us so that the
+sample of the last conversion is read 29 ticks after VALID rises, and the
+points come from static_samples.
+
+16.5 Parameter copy without its run
+-----------------------------------
+
+tests/cases/model_typical.params named commit d02f152 as its source, whose
+model.params was not on disk. It is now a copy of the run above, labelled
+with it, and a test compares it, to its printed digits, with the newest
+model.params at tt under build/signoff.
