@@ -656,8 +656,8 @@ a wrong reset level of tre_b, a stale OVER, rng loaded at 1.5) gave between
 The sequencer decks were run at tt on the same commit with ngspice alone.
 benches/seq_check.sp (Verilator model through d_cosim) and
 benches/seq_check_gates.sp (sky130_fd_sc_hd cells) placed every measured
-edge of the second period within 1 ns of the table, and the gate-level
-sequencer drew 1.92 uA. ``bash flow/run.sh`` gave route_violations = 0,
+edge of the second period on its tick of the table, at most 1.22 and
+1.27 ns after the clock edge, and the gate-level sequencer drew 1.92 uA. ``bash flow/run.sh`` gave route_violations = 0,
 setup_slack_ns = 9.397 and hold_slack_ns = 0.093.
 
 16.2 Channel model
