@@ -151,7 +151,7 @@ def test_printed_fails_on_none_or_two():
 
 def test_lone_unit(tmp_path):
     (tmp_path / "cunit.txt").write_text("cunit 2.8125E-14\n")
-    assert M.lone_unit(tmp_path) == pytest.approx(28.125e-15)
+    assert M.lone_unit(tmp_path) == pytest.approx(28.125e-15, rel=1e-9, abs=0)
     (tmp_path / "cunit.txt").write_text("cunit 2.8125E-10\n")
     with pytest.raises(M.BenchError):
         M.lone_unit(tmp_path)
@@ -180,7 +180,7 @@ def test_parameters_from_block_runs():
     assert params["beta_es_low"] == pytest.approx(0.0104)
     assert params["beta_ls_high"] == pytest.approx(0.0353)
     assert params["ovl_vod"] == pytest.approx(2 * (9 / 11 - 0.5) * 1.62)
-    assert params["sense_sigma"] == pytest.approx(6.32455532e-5)
+    assert params["sense_sigma"] == pytest.approx(6.32455532e-5, rel=1e-8, abs=0)
     assert params["out_sigma"] == pytest.approx(1e-3)
     assert params["a_end"] == 5e3 and params["c_sense"] == 3e-12
     assert params["hold_memory"] == pytest.approx(1.0e-3 / 0.8, rel=1e-12)
