@@ -31,25 +31,24 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* The run ends after the sample of conversion 11 is taken, tick 18.5 of
-* period 12.
+* The run ends after conversion 11 is read in its slot, tick 29.5 of
+* period 12
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(over) v(outp) v(outn) v(dc) v(range) v(xdut.hd)
+save v(valid) v(over) v(outp) v(outn) v(dc) v(range)
 + v(xdut.voutp) v(xdut.voutn) v(xdut.xca.op) v(xdut.xca.on) i(vcu)
-tran 10n 135.5u
+tran 10n 138.5u
 let valid = v(valid)
 let over = v(over)
 let vod = v(outp) - v(outn)
 let dc = v(dc)
 let range = v(range)
-let hd = v(xdut.hd)
 let voutp = v(xdut.voutp)
 let voutn = v(xdut.voutn)
 let vop = v(xdut.xca.op)
 let von = v(xdut.xca.on)
-wrdata wave.txt valid over vod dc range hd voutp voutn vop von
+wrdata wave.txt valid over vod dc range voutp voutn vop von
 meas tran icu avg i(vcu) from=0.2u to=0.8u
 let cfu = -icu / 1e6
 echo "cf_unit $&cfu" > params.txt

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# overload.py  figures of the overload bench from its table
+# overload.py  figures of the overload and shock benches
 # ------------------------------------------------------------------------------
 
 import sys
@@ -17,20 +17,34 @@ TICK = S.TICK
 PERIOD = S.PERIOD
 FULL_SCALE = {0: 25e-15, 1: 100e-15}
 RANGE_UNITS = {0: 1, 1: 4}
-COLUMNS = ("valid", "over", "vod", "dc", "range", "hd", "voutp", "voutn", "vop", "von")
+OUTPUT_FULL_SCALE = S.FULL_SCALE
+COLUMNS = ("valid", "over", "vod", "dc", "range", "voutp", "voutn", "vop", "von")
+SHOCK_COLUMNS = COLUMNS + ("ls",)
 
-# hd closes at tick 31.5 of a conversion and VALID or OVER follows one tick
-# later for 19 ticks. The held value is read 17.5 ticks into that slot. dC
-# moves at tick 2, so it must be still from tick 2.5 to the hold.
-SLOT_DELAY = 1.0 * TICK
+# A conversion's flags, VALID or OVER, rise at tick 0.5 of the next period and
+# fall at 30.5. Its excitation runs from tick 5.5 to 31.5 and the hold changes
+# pairs at 31.5, so the held value is read at tick 29.5 of the slot. dC moves
+# at tick 2, inside the sample phase, and must then be still to the hold
+# unless the bench is a shock.
 SLOT_CHECK = 10.0 * TICK
-SAMPLE_DELAY = 18.5 * TICK
-CONVERSION_START = 29.0 * TICK
-CONVERSION_LENGTH = 32.0 * TICK
+SAMPLE_DELAY = 29.0 * TICK
+CONVERSION_START = 30.0 * TICK
+CONVERSION_END = 1.0 * TICK
+CONVERSION_LENGTH = 32.5 * TICK
+
+# The level shift ends where the tracking pair leaves vout, at tick 31.0, and
+# ls opens half a tick later unless a decision opened it earlier
+TRACK_END = 1.5 * TICK
+LS_END = 1.0 * TICK
+STROBE = 18.5
 
 # Inputs between full scale and this multiple of it may be flagged either
-# way, so the bench holds none there
+# way, so the benches hold none there
 OVERLOAD_FACTOR = 1.6
+
+# An overloaded slot holds the last normal sample, less its droop. A move of
+# this share of the output full scale means that the hold took the overload.
+KEPT_LIMIT = 0.05
 
 
 class OverloadError(PostError):
@@ -39,16 +53,17 @@ class OverloadError(PostError):
 
 @dataclass
 class Conversion:
-    hold: float
+    slot: float
     dc: float
     range: int
     valid: bool
     over: bool
     vod: float
+    peak: float = 0.0
 
     @property
     def overloaded(self):
-        return abs(self.dc) > FULL_SCALE[self.range]
+        return abs(self.peak or self.dc) > FULL_SCALE[self.range]
 
 
 def value_at(time, signal, when):
@@ -57,63 +72,88 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def conversions(table, vdd):
-    """Every conversion held after the first, with its flags and held value.
+def slots(table, vdd):
+    """Start of every slot on the period grid of the first VALID or OVER edge."""
+    time = table["time"]
+    flagged = np.maximum(table["valid"], table["over"])
+    edges = S.rising_edges(time, flagged, vdd / 2)
+    if len(edges) == 0:
+        raise OverloadError("neither VALID nor OVER rises in the run")
 
-    The first hold after the release takes the reset level, so it is skipped.
+    # A slot with neither flag has no edge, so the slots come from the grid,
+    # and every edge must lie on it
+    places = (edges - edges[0]) / PERIOD
+    if np.any(np.abs(places - np.round(places)) * PERIOD > 5e-9):
+        raise OverloadError("VALID or OVER rises off the period grid")
+    count = int((time[-1] - edges[0] - SAMPLE_DELAY) / PERIOD) + 1
+    return edges[0] + PERIOD * np.arange(max(count, 0))
+
+
+def conversions(table, vdd, moving=False):
+    """Every conversion read in its slot, with its flags and held value.
+
+    With moving set, dC may move during a conversion, which is then judged
+    by its largest magnitude between tick 2.5 and the hold.
     """
     time = table["time"]
-    edges = S.rising_edges(time, table["hd"], vdd / 2)
-    if len(edges) == 0:
-        raise OverloadError("hd never closes in the run")
-
-    # hd stays closed through an overloaded conversion, so the holds are the
-    # period grid from its first closing, and every closing must lie on it
-    holds = edges[0] + PERIOD * np.arange(int((time[-1] - edges[0]) / PERIOD) + 1)
-    slips = np.abs((edges - edges[0]) / PERIOD - np.round((edges - edges[0]) / PERIOD)) * PERIOD
-    if np.any(slips > 5e-9):
-        raise OverloadError("hd closes off the period grid")
-    if len(holds) < 2:
-        raise OverloadError(f"{len(holds)} holds in the run, expected a conversion after the first")
     found = []
-    for hold in holds[1:]:
-        if hold + SAMPLE_DELAY > time[-1]:
-            break
-        start = hold - CONVERSION_START
-        inside = (time >= start) & (time <= hold)
-        span = table["dc"][inside]
-        if span.size == 0 or span.max() - span.min() > 1e-6:
-            raise OverloadError(f"dC moved during the conversion held at {hold:.4g} s")
+    for slot in slots(table, vdd):
+        start, end = slot - CONVERSION_START, slot - CONVERSION_END
+        if start < time[0]:
+            raise OverloadError(f"the conversion read at {slot:.4g} s starts before the run")
+        inside = (time >= start) & (time <= end)
+        span = np.concatenate([table["dc"][inside], [value_at(time, table["dc"], t) for t in (start, end)]])
+        if not moving and span.max() - span.min() > 1e-6:
+            raise OverloadError(f"dC moved during the conversion read at {slot:.4g} s")
         level = int(value_at(time, table["range"], start) > vdd / 2)
-        if (value_at(time, table["range"], hold) > vdd / 2) != bool(level):
-            raise OverloadError(f"RANGE moved during the conversion held at {hold:.4g} s")
+        if (value_at(time, table["range"], end) > vdd / 2) != bool(level):
+            raise OverloadError(f"RANGE moved during the conversion read at {slot:.4g} s")
         dc = value_at(time, table["dc"], start) * 1e-15
+        peak = span[np.argmax(np.abs(span))] * 1e-15 if moving else 0.0
         scale = FULL_SCALE[level]
-        if scale < abs(dc) < OVERLOAD_FACTOR * scale:
-            raise OverloadError(f"dC of {dc * 1e15:.4g} fF at {hold:.4g} s lies between full scale "
-                                f"and {OVERLOAD_FACTOR} times it")
-        check = hold + SLOT_CHECK
+        if scale < abs(peak or dc) < OVERLOAD_FACTOR * scale:
+            raise OverloadError(f"dC of {(peak or dc) * 1e15:.4g} fF at {slot:.4g} s lies between full "
+                                f"scale and {OVERLOAD_FACTOR} times it")
+        check = slot + SLOT_CHECK
         found.append(Conversion(
-            hold=hold,
+            slot=slot,
             dc=dc,
             range=level,
             valid=value_at(time, table["valid"], check) > vdd / 2,
             over=value_at(time, table["over"], check) > vdd / 2,
-            vod=value_at(time, table["vod"], hold + SAMPLE_DELAY),
+            vod=value_at(time, table["vod"], slot + SAMPLE_DELAY),
+            peak=peak,
         ))
     if not found:
-        raise OverloadError("no conversion held in the run")
+        raise OverloadError("no conversion read in the run")
     return found
 
 
+def kept_shifts(held):
+    """Move of the held output in each overloaded slot from the last normal
+    sample, as a share of the output full scale."""
+    shifts = []
+    last = None
+    for conversion in held:
+        if not conversion.overloaded:
+            last = conversion.vod
+        elif last is not None:
+            shifts.append((conversion.vod - last) / OUTPUT_FULL_SCALE)
+    return shifts
+
+
 def flag_errors(held):
-    """Conversions with VALID high while overloaded, OVER high while normal, or neither."""
+    """Conversions with VALID high while overloaded, OVER high while normal,
+    neither, or an overloaded slot whose output left the last normal sample."""
     errors = 0
+    last = None
     for conversion in held:
         if conversion.overloaded:
-            errors += conversion.valid or not conversion.over
+            moved = last is not None and abs(conversion.vod - last) > KEPT_LIMIT * OUTPUT_FULL_SCALE
+            errors += conversion.valid or not conversion.over or moved
         else:
             errors += conversion.over or not conversion.valid
+            last = conversion.vod
     return errors
 
 
@@ -123,7 +163,7 @@ def recovery_errors(held, vexc, cf_unit):
     for before, after in zip(held, held[1:]):
         if before.overloaded and not after.overloaded:
             if after.dc == 0:
-                raise OverloadError(f"the sample after the overload at {before.hold:.4g} s has dC = 0")
+                raise OverloadError(f"the sample after the overload at {before.slot:.4g} s has dC = 0")
             ideal = vexc * after.dc / (RANGE_UNITS[after.range] * cf_unit)
             errors.append(100 * (after.vod / ideal - 1))
     if not errors:
@@ -132,13 +172,37 @@ def recovery_errors(held, vexc, cf_unit):
 
 
 def rail_margin(table, held, vdd, names):
-    """Least distance of the named nodes from either rail, from the first held conversion on."""
+    """Least distance of the named nodes from either rail, from the first
+    conversion read on."""
     time = table["time"]
-    running = time >= held[0].hold - CONVERSION_LENGTH
+    running = time >= held[0].slot - CONVERSION_LENGTH
     if not np.any(running):
         raise OverloadError("no points after the first conversion starts")
     values = np.concatenate([table[name][running] for name in names])
     return min(vdd - values.max(), values.min())
+
+
+def decision_leads(table, held, vdd):
+    """For each moving overload, the time from the decision that opened ls to
+    the end of the track, in ticks, and dC at that decision."""
+    time = table["time"]
+    leads = []
+    for conversion in held:
+        if not (conversion.overloaded and conversion.peak and conversion.peak != conversion.dc):
+            continue
+        window = (time >= conversion.slot - CONVERSION_START) & (time <= conversion.slot - LS_END / 2)
+        falls = S.rising_edges(time[window], vdd - table["ls"][window], vdd / 2)
+        if len(falls) == 0 and table["ls"][window].max() < vdd / 2:
+            # decided at the strobe, so ls never closed
+            fall = conversion.slot - CONVERSION_LENGTH + STROBE * TICK
+        elif len(falls) == 0:
+            raise OverloadError(f"ls never opens in the conversion read at {conversion.slot:.4g} s")
+        else:
+            fall = falls[-1]
+        leads.append(((conversion.slot - TRACK_END - fall) / TICK, value_at(time, table["dc"], fall)))
+    if not leads:
+        raise OverloadError("no overload moves during its conversion")
+    return leads
 
 
 def figures_from(table, vdd, vexc, cf_unit):
@@ -146,27 +210,53 @@ def figures_from(table, vdd, vexc, cf_unit):
     if not any(c.overloaded for c in held):
         raise OverloadError("no overloaded conversion in the run")
     recovery = recovery_errors(held, vexc, cf_unit)
+    kept = kept_shifts(held)
     return {
         "rail_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn", "vop", "von")),
         "vout_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn")),
         "vo_margin_mv": 1e3 * rail_margin(table, held, vdd, ("vop", "von")),
         "first_err_pct": S.worst(recovery),
         "flag_errors": flag_errors(held),
+        "kept_shift_pct": 100 * S.worst(kept) if kept else 0.0,
         "conversions": len(held),
         "overloads": sum(c.overloaded for c in held),
     }
 
 
-def figures(folder, vdd):
+def shock_figures_from(table, vdd, vexc, cf_unit):
+    held = conversions(table, vdd, moving=True)
+    if not any(c.overloaded for c in held):
+        raise OverloadError("no overloaded conversion in the run")
+    leads = decision_leads(table, held, vdd)
+    recovery = recovery_errors(held, vexc, cf_unit)
+    kept = kept_shifts(held)
+    return {
+        "rail_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn", "vop", "von")),
+        "vout_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn")),
+        "vo_margin_mv": 1e3 * rail_margin(table, held, vdd, ("vop", "von")),
+        "flag_errors": flag_errors(held),
+        "lead_ticks": min(lead for lead, _ in leads),
+        "flagged_dc_ff": max(abs(dc) for _, dc in leads),
+        "kept_shift_pct": 100 * S.worst(kept) if kept else 0.0,
+        "first_err_pct": S.worst(recovery),
+        "conversions": len(held),
+        "overloads": sum(c.overloaded for c in held),
+    }
+
+
+def figures(folder, vdd, bench="overload"):
     folder = Path(folder)
     params = read_params(folder / "params.txt")
+    if bench == "shock":
+        table = read_table(folder / "wave.txt", SHOCK_COLUMNS)
+        return shock_figures_from(table, vdd, params["vexc"], params["cf_unit"])
     table = read_table(folder / "wave.txt", COLUMNS)
     return figures_from(table, vdd, params["vexc"], params["cf_unit"])
 
 
 def main(argv=None):
-    args = cli.arguments("figures of the overload bench", argv)
-    return cli.report("overload", lambda: figures(args.folder, cli.supply()),
+    args = cli.arguments("figures of the overload and shock benches", argv, benches=("overload", "shock"))
+    return cli.report(args.bench, lambda: figures(args.folder, cli.supply(), args.bench),
                       (PostError, S.SampleError, WaveError))
 
 

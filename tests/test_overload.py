@@ -17,58 +17,62 @@ TICK = O.TICK
 START = 3e-6
 
 
-def conversion_table(schedule, flags=None, gains=None, step=20e-9, wrong_after=None):
+def conversion_table(schedule, flags=None, gains=None, step=20e-9, wrong_after=None, moved=None):
     """A channel table with one conversion a period from period 0 on.
 
     schedule holds dC in fF, low range. flags gives "valid", "over", "both" or
     "none" for each conversion, by default the right one. gains scales each
-    held value against VEXC dC/Cf. wrong_after replaces the held value with
-    garbage from that many ticks after the hold until the next hold.
+    held value against VEXC dC/Cf. A normal conversion is held from tick 31.5
+    of its period, and an overloaded one leaves the last normal sample held,
+    or the value in moved if given. wrong_after replaces the held value with
+    garbage from that tick of the slot until the next hold.
     """
     count = len(schedule)
     if flags is None:
         flags = ["over" if abs(dc) > 25 else "valid" for dc in schedule]
     if gains is None:
         gains = [1.0] * count
-    # the run ends in the slot of the last conversion, before the next hold
-    time = np.arange(0, START + (count * 32 + 20) * TICK, step)
+    # the run ends in the slot of the last conversion, after tick 29.5
+    time = np.arange(0, START + (count * 32 + 30) * TICK, step)
     tick = (time - START) / TICK
     period = np.floor(tick / 32).astype(int)
     phase = tick - 32 * period
 
-    hd = ((period >= -1) & (phase >= 31.5) | (period >= 0) & (phase < 20)).astype(float) * VDD
     dc = np.full_like(time, float(schedule[0]))
     valid = np.zeros_like(time)
     over = np.zeros_like(time)
     vod = np.zeros_like(time)
+    ls = np.zeros_like(time)
     for k, value in enumerate(schedule):
         dc[(period == k) & (phase >= 2) | (period == k + 1) & (phase < 2)] = value
-        slot = (period == k + 1) & (phase >= 0.5) & (phase < 19.5)
+        slot = (period == k + 1) & (phase >= 0.5) & (phase < 30.5)
         if flags[k] in ("valid", "both"):
             valid[slot] = VDD
         if flags[k] in ("over", "both"):
             over[slot] = VDD
-        held = (period == k) & (phase >= 31.5) | (period == k + 1) & (phase < 31.5)
-        ideal = VEXC * value * 1e-15 / CF
-        vod[held] = ideal * gains[k]
+        ls[(period == k) & (phase >= 20) & (phase < 31.5)] = VDD
+        from_hold = (period == k) & (phase >= 31.5) | (period > k)
+        if abs(value) > 25:
+            if moved is not None:
+                vod[from_hold] = moved
+            continue
+        vod[from_hold] = VEXC * value * 1e-15 / CF * gains[k]
         if wrong_after is not None:
-            late = held & ~((period == k) | (phase < wrong_after - 0.5))
-            vod[late] = -9.0
+            vod[(period == k + 1) & (phase >= wrong_after) & (phase < 31.5)] = -9.0
     dc[period >= count] = schedule[-1]
     level = np.zeros_like(time)
     return {
         "time": time, "valid": valid, "over": over, "vod": vod, "dc": dc, "range": level,
-        "hd": hd,
         "voutp": np.full_like(time, 1.2), "voutn": np.full_like(time, 0.6),
-        "vop": np.full_like(time, 1.3), "von": np.full_like(time, 0.5),
+        "vop": np.full_like(time, 1.3), "von": np.full_like(time, 0.5), "ls": ls,
     }
 
 
 SCHEDULE = [100, 100, -25, -100, 25, 50, -25]
 
 
-def write_run(folder, table, cf=CF, vexc=VEXC):
-    names = ["time"] + list(O.COLUMNS)
+def write_run(folder, table, cf=CF, vexc=VEXC, columns=O.COLUMNS):
+    names = ["time"] + list(columns)
     data = np.column_stack([table[name] for name in names])
     np.savetxt(folder / "wave.txt", data, header=" ".join(names), comments="")
     (folder / "params.txt").write_text(f"cf_unit {cf}\nvexc {vexc}\n")
@@ -78,7 +82,7 @@ def write_run(folder, table, cf=CF, vexc=VEXC):
 # Conversions and flags
 # ------------------------------------------------------------------------------
 
-def test_conversions_skip_the_reset_hold():
+def test_conversions_from_the_first_flag():
     held = O.conversions(conversion_table(SCHEDULE), VDD)
     assert [round(c.dc * 1e15) for c in held] == SCHEDULE
     assert [c.overloaded for c in held] == [True, True, False, True, False, True, False]
@@ -110,27 +114,30 @@ def test_flags_of_every_conversion_swapped():
     assert O.flag_errors(held) == len(SCHEDULE)
 
 
-def test_hd_held_through_overloads():
-    # hd stays closed through an overloaded conversion and does not rise at
-    # its end, so the conversions come from the period grid
-    table = conversion_table(SCHEDULE)
-    tick = (table["time"] - START) / TICK
-    period = np.floor(tick / 32).astype(int)
-    for k, value in enumerate(SCHEDULE):
-        if abs(value) > 25:
-            table["hd"][period == k] = VDD
-    held = O.conversions(table, VDD)
+def test_slot_with_no_flag_stays_on_the_grid():
+    # Conversion 3 raises neither flag, so it has no edge of its own
+    flags = ["over" if abs(dc) > 25 else "valid" for dc in SCHEDULE]
+    flags[3] = "none"
+    held = O.conversions(conversion_table(SCHEDULE, flags=flags), VDD)
     assert [round(c.dc * 1e15) for c in held] == SCHEDULE
-    assert O.flag_errors(held) == 0
+    assert O.flag_errors(held) == 1
 
 
-def test_hd_off_the_grid_fails():
+def test_flag_off_the_grid_fails():
     table = conversion_table(SCHEDULE)
     tick = (table["time"] - START) / TICK
     period = np.floor(tick / 32).astype(int)
     phase = tick - 32 * period
-    table["hd"][(period == 3) & (phase >= 25) & (phase < 31.5)] = VDD
+    table["valid"][(period == 3) & (phase >= 31) & (phase < 31.4)] = VDD
     with pytest.raises(O.OverloadError, match="grid"):
+        O.conversions(table, VDD)
+
+
+def test_no_flag_fails():
+    table = conversion_table(SCHEDULE)
+    table["valid"][:] = 0
+    table["over"][:] = 0
+    with pytest.raises(O.OverloadError):
         O.conversions(table, VDD)
 
 
@@ -180,20 +187,42 @@ def test_recovery_against_the_unit_capacitor():
 
 
 def test_sample_taken_at_its_own_time():
-    # The held value is garbage from tick 19.5 of the slot on; a sample taken
+    # The held value is garbage from tick 30 of the slot on; a sample taken
     # one tick late reads it
-    held = O.conversions(conversion_table(SCHEDULE, wrong_after=19.5), VDD)
+    held = O.conversions(conversion_table(SCHEDULE, wrong_after=30.0), VDD)
     assert S.worst(O.recovery_errors(held, VEXC, CF)) == pytest.approx(0.0, abs=1e-6)
-    held = O.conversions(conversion_table(SCHEDULE, wrong_after=18.0), VDD)
+    held = O.conversions(conversion_table(SCHEDULE, wrong_after=29.0), VDD)
     assert abs(S.worst(O.recovery_errors(held, VEXC, CF))) > 100
 
 
-def test_hold_taken_at_the_rising_edge():
-    # With hd inverted, its rising edges fall at tick 20 and every slot moves
+# ------------------------------------------------------------------------------
+# Output kept through an overload
+# ------------------------------------------------------------------------------
+
+def test_overloaded_slot_keeps_the_last_normal_sample():
+    held = O.conversions(conversion_table(SCHEDULE), VDD)
+    # 100 (none before), 100 (none), -25, 100 (kept -25), 25, 50 (kept 25), -25
+    assert O.kept_shifts(held) == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
+def test_overload_taken_into_the_hold_counts():
+    held = O.conversions(conversion_table(SCHEDULE, moved=1.5), VDD)
+    # two overloaded slots follow a normal one, and both moved
+    assert O.flag_errors(held) == 2
+    assert S.worst(O.kept_shifts(held)) == pytest.approx((1.5 + 0.8) / O.OUTPUT_FULL_SCALE)
+
+
+def test_droop_in_an_overloaded_slot_is_measured_not_counted():
     table = conversion_table(SCHEDULE)
-    table["hd"] = VDD - table["hd"]
-    with pytest.raises(O.OverloadError):
-        O.figures_from(table, VDD, VEXC, CF)
+    tick = (table["time"] - START) / TICK
+    period = np.floor(tick / 32).astype(int)
+    # conversion 3 (100 fF) is read in period 4 and holds the -25 fF sample
+    table["vod"][period == 4] += 0.008
+    held = O.conversions(table, VDD)
+    assert O.flag_errors(held) == 0
+    assert S.worst(O.kept_shifts(held)) == pytest.approx(0.01, abs=1e-9)
+    table["vod"][period == 4] += 0.040
+    assert O.flag_errors(O.conversions(table, VDD)) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -203,7 +232,7 @@ def test_hold_taken_at_the_rising_edge():
 def test_rail_margin_known_both_sides():
     table = conversion_table(SCHEDULE)
     held = O.conversions(table, VDD)
-    running = np.nonzero(table["time"] > held[2].hold)[0]
+    running = np.nonzero(table["time"] > held[2].slot)[0]
     table["voutp"][running[10]] = VDD - 0.07
     table["von"][running[40]] = 0.03
     assert O.rail_margin(table, held, VDD, ("voutp", "voutn", "vop", "von")) == pytest.approx(0.03)
@@ -214,7 +243,7 @@ def test_rail_margin_known_both_sides():
 def test_rail_margin_negative_past_a_rail():
     table = conversion_table(SCHEDULE)
     held = O.conversions(table, VDD)
-    running = np.nonzero(table["time"] > held[1].hold)[0]
+    running = np.nonzero(table["time"] > held[1].slot)[0]
     table["voutn"][running[5]] = -0.53
     table["voutp"][running[6]] = VDD + 0.34
     assert O.rail_margin(table, held, VDD, ("voutp", "voutn")) == pytest.approx(-0.53)
@@ -298,15 +327,8 @@ def test_input_between_full_scale_and_overload_fails():
 def test_dc_moving_in_a_conversion_fails():
     table = conversion_table(SCHEDULE)
     held = O.conversions(table, VDD)
-    moving = (table["time"] > held[3].hold - 10 * TICK) & (table["time"] < held[3].hold - 9 * TICK)
+    moving = (table["time"] > held[3].slot - 10 * TICK) & (table["time"] < held[3].slot - 9 * TICK)
     table["dc"][moving] = 0.0
-    with pytest.raises(O.OverloadError):
-        O.conversions(table, VDD)
-
-
-def test_no_hold_fails():
-    table = conversion_table(SCHEDULE)
-    table["hd"] = np.zeros_like(table["hd"])
     with pytest.raises(O.OverloadError):
         O.conversions(table, VDD)
 
@@ -314,11 +336,101 @@ def test_no_hold_fails():
 def test_main_prints_figures_and_fails_on_bad_input(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, conversion_table(SCHEDULE))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert O.main(["--folder", str(tmp_path)]) == 0
+    assert O.main(["overload", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "flag_errors = 0" in printed
     assert "rail_margin_mv = 500" in printed
     (tmp_path / "wave.txt").write_text("time valid\n0 x\n1 2\n")
-    assert O.main(["--folder", str(tmp_path)]) == 1
+    assert O.main(["overload", "--folder", str(tmp_path)]) == 1
     monkeypatch.delenv("SIGNOFF_VDD")
-    assert O.main(["--folder", str(tmp_path)]) == 1
+    assert O.main(["overload", "--folder", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Shock after the strobe
+# ------------------------------------------------------------------------------
+
+SHOCK = [-12, 20, 15, -20, -22]
+
+
+def shock_table(decisions=(26.0, 23.5), peak=100.0):
+    """Conversions 1 and 3 hold +/-20 fF at the strobe and ramp to +/-peak by
+    tick 28; ls opens at the given ticks of those two conversions."""
+    table = conversion_table(SHOCK)
+    tick = (table["time"] - START) / TICK
+    period = np.floor(tick / 32).astype(int)
+    phase = tick - 32 * period
+    for k, decision in zip((1, 3), decisions):
+        sign = np.sign(SHOCK[k])
+        rising = (period == k) & (phase >= 18.5)
+        table["dc"][rising] = sign * np.minimum(20 + (phase[rising] - 18.5) * (peak - 20) / 9.5, peak)
+        table["dc"][(period == k + 1) & (phase < 2)] = sign * peak
+        table["over"][(period == k + 1) & (phase >= 0.5) & (phase < 30.5)] = VDD
+        table["valid"][period == k + 1] = 0
+        held = (period == k) & (phase >= 31.5) | (period == k + 1) & (phase < 31.5)
+        table["vod"][held] = VEXC * SHOCK[k - 1] * 1e-15 / CF
+        if decision is None:
+            table["ls"][period == k] = 0
+        else:
+            table["ls"][(period == k) & (phase >= decision)] = 0
+    return table
+
+
+def test_shock_flagged_and_kept():
+    held = O.conversions(shock_table(), VDD, moving=True)
+    assert [c.overloaded for c in held] == [False, True, False, True, False]
+    assert [round(c.peak * 1e15) for c in held] == [-12, 100, 15, -100, -22]
+    assert O.flag_errors(held) == 0
+
+
+def test_shock_needs_moving_allowed():
+    with pytest.raises(O.OverloadError, match="moved"):
+        O.conversions(shock_table(), VDD)
+
+
+def test_shock_lead_and_flagged_dc_from_both_signs():
+    table = shock_table(decisions=(26.0, 23.5))
+    figures = O.shock_figures_from(table, VDD, VEXC, CF)
+    # latest decision 26.0 is 5 ticks before the track ends at 31.0, where
+    # dC is 20 + 7.5 * 80 / 9.5 fF
+    assert figures["lead_ticks"] == pytest.approx(5.0, abs=0.05)
+    assert figures["flagged_dc_ff"] == pytest.approx(20 + 7.5 * 80 / 9.5, abs=0.2)
+    assert figures["flag_errors"] == 0
+    figures = O.shock_figures_from(shock_table(decisions=(23.5, 26.0)), VDD, VEXC, CF)
+    assert figures["lead_ticks"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_shock_undecided_until_the_track_ends():
+    # ls opening at 31.5 is the ordinary end of the level shift
+    figures = O.shock_figures_from(shock_table(decisions=(31.5, 23.5)), VDD, VEXC, CF)
+    assert figures["lead_ticks"] == pytest.approx(-0.5, abs=0.05)
+
+
+def test_shock_decided_at_the_strobe():
+    figures = O.shock_figures_from(shock_table(decisions=(None, None)), VDD, VEXC, CF)
+    assert figures["lead_ticks"] == pytest.approx(12.5, abs=1e-9)
+
+
+def test_shock_taken_into_the_hold_counts():
+    table = shock_table()
+    tick = (table["time"] - START) / TICK
+    period = np.floor(tick / 32).astype(int)
+    phase = tick - 32 * period
+    # conversion 1 let through as a valid 1.6 V sample
+    table["vod"][(period == 1) & (phase >= 31.5) | (period == 2) & (phase < 31.5)] = 1.6
+    table["over"][period == 2] = 0
+    table["valid"][(period == 2) & (phase >= 0.5) & (phase < 30.5)] = VDD
+    held = O.conversions(table, VDD, moving=True)
+    assert O.flag_errors(held) == 1
+
+
+def test_shock_run_from_files(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, shock_table(), columns=O.SHOCK_COLUMNS)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert O.main(["shock", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "flag_errors = 0" in printed
+    assert "lead_ticks = 4.9" in printed
+    assert "rail_margin_mv = 500" in printed
+    write_run(tmp_path, shock_table())
+    assert O.main(["shock", "--folder", str(tmp_path)]) == 1
