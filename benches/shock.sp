@@ -23,9 +23,9 @@ shock: whole channel with dC moving past full scale after the strobe
 * in sign and size. dC holds its last value to tick 2 of the next period.
 * The sensor moves VEXC dC/2 a side for a change of dC with PM high, more
 * than the (VEXC - V(S)) dC/2 of a real sensor, so the shock is a hard case.
-.param ramp=27e9 shock=20 ringf=13.6k ring=53
+.param ramp=27e6 shock=20 ringf=13.6k ring=53
 .param ts={18.5*tick} tr={31*tick} tramp={80/ramp}
-.param wring={2*pi*ringf}
+.param wring={6.2831853*ringf}
 .param phase={atan(sin(wring*(tr-ts))/(ring/shock-cos(wring*(tr-ts))))}
 .param aring={shock/sin(phase)}
 .func at(k,t) {tp(k)+t}

@@ -1,4 +1,4 @@
-startup: reference current after fast and slow supply ramps from zero
+startup: reference after supply ramps, and the first sample phase after a short reset
 * ------------------------------------------------------------------------------
 * startup.sp  reference start-up after fast and slow supply ramps
 * ------------------------------------------------------------------------------
@@ -30,7 +30,7 @@ vdref drefs 0 0.9
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vref) i(vexc)
+save v(vdd) i(vref) i(vexc) v(s1) v(s2) v(xdut.vcm)
 
 * fast ramp, 1 us
 alterparam trel=1
@@ -52,5 +52,22 @@ tran 10n 140u
 let vsupply = v(vdd)
 let iref = i(vref)
 wrdata ramp_slow.txt vsupply iref
+
+* short reset, 6 us from the start of a 1 us ramp. Period 0 starts at tick
+* 23 (7.19 us) and its sample phase ends where azi opens, at tick 27; the
+* next one ends at tick 59. The sense nodes are read 10 ns before.
+alterparam trel=6u
+alterparam tramp=1u
+reset
+tran 10n 18.5u
+let senscm = (v(s1) + v(s2)) / 2 - v(xdut.vcm)
+meas tran cmfirst find senscm at=8.4275u
+meas tran cmnext find senscm at=18.4275u
+meas tran vcmfirst find v(xdut.vcm) at=8.4275u
+let first = cmfirst * 1e3
+let next = cmnext * 1e3
+echo "sense_cm_first_mv = $&first"
+echo "sense_cm_next_mv = $&next"
+echo "vcm_first_v = $&vcmfirst"
 .endc
 .end
