@@ -351,10 +351,17 @@ C {lab_pin.sym} 5470 -1110 0 1 {name=l221 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5470 -1050 0 1 {name=l222 sig_type=std_logic lab=cm_slow}
 C {lab_pin.sym} 5430 -1080 0 0 {name=l223 sig_type=std_logic lab=cms_load}
 C {lab_pin.sym} 5470 -1080 0 1 {name=l224 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5450 -540 0 0 {name=Ccs model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5450 -540 0 0 {name=Ccs model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5450 -570 0 1 {name=l225 sig_type=std_logic lab=cm_slow}
 C {lab_pin.sym} 5450 -510 0 1 {name=l226 sig_type=std_logic lab=VSS}
-T {3.6 pF} 5490 -548 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5450 -420 0 0 {name=Ccsu model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5450 -450 0 1 {name=l227 sig_type=std_logic lab=cm_slow}
+C {lab_pin.sym} 5450 -390 0 1 {name=l228 sig_type=std_logic lab=VDD}
+T {3.6 pF, half to each rail so that
+the slow CMFB starts at VDD/2 at power-up,
+near its working point. From VSS alone it
+started off and held OP at 1.5 V through
+a short reset at ss_cold.} 5490 -548 0 0 0.2 0.2 {}
 T {CMFB reference filter} 5950 -1060 0 0 0.3 0.3 {}
 T {VCM carries the C_CLS common-mode current in the estimate.
 Filtering the CMFB reference (1 us) keeps that current out of
