@@ -398,6 +398,7 @@ def test_shock_lead_and_flagged_dc_from_both_signs():
     assert figures["flag_errors"] == 0
     figures = O.shock_figures_from(shock_table(decisions=(23.5, 26.0)), VDD, VEXC, CF)
     assert figures["lead_ticks"] == pytest.approx(5.0, abs=0.05)
+    assert figures["flagged_dc_ff"] == pytest.approx(20 + 7.5 * 80 / 9.5, abs=0.2)
 
 
 def test_shock_undecided_until_the_track_ends():
