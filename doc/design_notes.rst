@@ -721,7 +721,10 @@ several microseconds to reach them, while the resistive sense of the output
 common mode lagged by its own 4 us. The capacitor is now split between VDD
 and VSS, so the node starts at VDD/2, near its working point of 0.71 V. A
 scratch copy of the same run gave -1.2 mV in the first sample phase and
--1.9 mV in the next, with the input pair's tail at 0.226 V, and the startup
+-1.9 mV in the next, with the input pair's tail at 0.226 V. Both halves of
+the capacitor are AC ground, so the common-mode loop margins of
+benches/ota_fd_loop.sp at ss_cold moved by less than 0.1 degree (67.6 degrees
+at worst), and the ota bench at ss_cold read 79.8 dB at VCM. The startup
 bench at commit 4118289 gave the following figures.
 
 .. table:: Sense-node common mode against VCM after a 6 us reset
@@ -733,5 +736,5 @@ bench at commit 4118289 gave the following figures.
    ss_cold   -1.2 mV              -1.9 mV
    ss_hot    -4.0 mV              -5.4 mV
    ff_hot    -11.0 mV             -11.0 mV
-   fs_hot    FS_FIRST             FS_NEXT
+   fs_hot    -7.4 mV              -7.2 mV
    ========= ==================== ====================
