@@ -72,11 +72,9 @@ module seq (
   // ------------------------------------------------------------------------------
 
   // The estimate is judged once, at 18.5, by both comparators while re still
-  // ties vout to vo. The level shift is then watched from 20.5 to 30.5, on vo
+  // ties vout to vo. The level shift is then watched from 21.5 to 30.5, on vo
   // and on vout, so that a shock after the strobe is caught before the track
-  // ends. The watch starts as ls closes because the OTA runs open loop from
-  // 19.0 to 20.0, and a shock in that gap reaches vout at once. A decision
-  // holds to the end of its period.
+  // ends. A decision holds to the end of its period.
   logic overload;
   logic over_held;
 
@@ -144,7 +142,7 @@ module seq (
       if      (tick_next == 5'd18) st_body <= 1'b1;
       else if (tick_next == 5'd19) st_body <= 1'b0;
 
-      if      (tick_next == 5'd20) watch <= 1'b1;
+      if      (tick_next == 5'd21) watch <= 1'b1;
       else if (tick_next == 5'd31) watch <= 1'b0;
 
       if      (tick_next == 5'd1)                     recover <= 1'b0;
@@ -224,7 +222,7 @@ module seq (
       // Either comparator's latch follows it while st is high
       if (tick == 5'd18)
         overload <= ovl | ovlv;
-      else if (tick >= 5'd20 && tick <= 5'd30 && (ovl | ovlv))
+      else if (tick >= 5'd21 && tick <= 5'd30 && (ovl | ovlv))
         overload <= 1'b1;
 
       // The hold changes pairs at 31.5 after a normal period, and the pair
@@ -297,7 +295,7 @@ module seq (
 
   // The strobe of the estimate, from 18.0 to 18.5, is the overlap of a
   // whole-tick and a half-tick register; the watch of the level shift runs
-  // from 20.0 to 31.0 and is decided at half ticks up to 30.5
+  // from 21.0 to 31.0 and is decided at half ticks up to 30.5
   assign st  = (st_body & st_gate) | watch;
 
 endmodule
