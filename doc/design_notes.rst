@@ -680,14 +680,21 @@ watch of the level shift deciding from tick 21.5, the ramp took vout 21.5 mV
 past a rail before the decision (commit f95eba8). The OTA runs open loop from
 re opening at 19.0 to ls closing at 20.0, so a shock in that gap moves the
 sense nodes freely, and vout jumps by the accumulated error when ls closes.
-The watch now starts at 20.0 and decides from 20.5 (rtl/seq.sv, commit
-3a0d597), and the same run gave a 43.8 mV margin, with the ramp flagged at
-36.9 fF, 7.5 ticks before the track ends.
+Starting the watch at 20.0 with a decision at 20.5 (commit 3a0d597) gave a
+43.8 mV margin in the same run, with the ramp flagged at 36.9 fF. It also
+flagged every full-scale conversion of the overload bench at fs_hot (five
+flag errors), because vout and vo still move where ls closes and the
+full-scale estimate sits only 42 mV under the threshold at 1.62 V. The
+change was withdrawn, and the shock_rails row stays missed at fs_hot with
+-21.5 mV. A decision in the open-loop gap needs a threshold that allows for
+the level-shift step, or a gap that a shock cannot use, which is left open.
 
-The shock bench gave the following figures at commit 4118289, except fs_hot
-at 3a0d597 with the same sequencer. The lead is counted from the latest
-decision on a shock to tick 31.0, and the flagged dC is the largest at a
-decision.
+The shock bench gave the following figures. The runs at tt, ss_cold, ss_hot
+and ff_hot were made at commit 4118289, with the watch deciding from 20.5,
+but none of them decided at 20.5, so they hold for the watch from 21.5
+(the tt run at f95eba8 gave the same figures). The fs_hot row is the run at
+f95eba8. The lead is counted from the latest decision on a shock to tick
+31.0, and the flagged dC is the largest at a decision.
 
 .. table:: Shock after the strobe, every period flagged
 
@@ -698,7 +705,7 @@ decision.
    ss_cold   0            79.2 mV     163.8 mV     3.5          53.8 fF
    ss_hot    0            94.1 mV     283.9 mV     3.5          53.8 fF
    ff_hot    0            125.8 mV    335.5 mV     5.5          45.3 fF
-   fs_hot    0            43.8 mV     297.9 mV     7.5          36.9 fF
+   fs_hot    0            -21.5 mV    277.8 mV     7.5          45.3 fF
    ========= ============ =========== ============ ============ ===========
 
 In every shocked slot OVER was high, VALID low and the output kept the last
