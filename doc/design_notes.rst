@@ -656,6 +656,10 @@ at commits 353db70 and f95eba8, which hold the same bench and circuit.
    sf_cold_low_rc_high   -0.60         25.3 mV        0 errors
    ===================== ============= ============== =========
 
+With the split CMFB capacitor of 15.4 (commit 16dd22d for fs_hot, 4118289
+elsewhere) every recovery repeated within 0.11 points and every margin
+within 0.1 mV.
+
 15.2 Full-scale reversal of the hold at cap low
 -----------------------------------------------
 
