@@ -756,25 +756,24 @@ bench at commit 4118289 gave the following figures.
 An input past full scale is converted without a flag until its estimate
 reaches the comparator's threshold. A scratch copy of the overload deck held
 +28, -28, +30, -30 and so on to -48 fF in the low range, one conversion each,
-on the cells of the overload runs of section 15.1. The error is the held
-output less VEXC dC/Cf, as a share of the 0.8 V full scale, so a negative
-figure for a positive input and a positive one for a negative input are both
-short of the ideal.
+at commit 16dd22d. The error is the held output less VEXC dC/Cf, as a share
+of the 0.8 V full scale, so a negative figure for a positive input and a
+positive one for a negative input are both short of the ideal.
 
 .. table:: Largest unflagged input and its error, low range
 
    ========= =============== ============ =============== ============ ==========
    Corner    Largest (+)     Error        Largest (-)     Error        Flagged
    ========= =============== ============ =============== ============ ==========
-   tt        34 fF           -1.23% FS    -34 fF          +2.08% FS    36 fF
+   tt        36 fF           -2.66% FS    -36 fF          +4.05% FS    38 fF
    ss_cold   36 fF           -0.36% FS    -36 fF          +0.66% FS    38 fF
    ss_hot    34 fF           -1.36% FS    -34 fF          +2.17% FS    36 fF
    ff_hot    32 fF           -16.3% FS    -32 fF          +19.5% FS    34 fF
-   fs_hot    below 28 fF     not run      below -28 fF    not run      28 fF
+   fs_hot    below 28 fF     not run      -28 fF          +1.49% FS    28, -30 fF
    ========= =============== ============ =============== ============ ==========
 
-At fs_hot every input from 28 fF on was flagged, so the band lies between
-25 and 28 fF there and was not resolved. Each input here reverses the sign
-of the held output, so at ff_hot the figures also carry the hold's loss on a
-full-scale reversal (15.2). At
-ff_hot +28 fF read within 0.6% FS when it followed the reset level.
+At fs_hot +28 fF, the first conversion after reset, was flagged, so the
+positive band lies between 25 and 28 fF there and was not resolved. Each
+input here reverses the sign of the held output, so at ff_hot the figures
+also carry the hold's loss on a full-scale reversal (15.2). At ff_hot
++28 fF read within 0.6% FS when it followed the reset level.
