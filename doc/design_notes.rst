@@ -768,7 +768,7 @@ positive one for a negative input are both short of the ideal.
    tt        36 fF           -2.66% FS    -36 fF          +4.05% FS    38 fF
    ss_cold   36 fF           -0.36% FS    -36 fF          +0.66% FS    38 fF
    ss_hot    36 fF           -2.51% FS    -36 fF          +3.52% FS    38 fF
-   ff_hot    32 fF           -16.3% FS    -32 fF          +19.5% FS    34 fF
+   ff_hot    34 fF           -21.6% FS    -34 fF          +24.6% FS    36 fF
    fs_hot    below 28 fF     not run      -28 fF          +1.49% FS    28, -30 fF
    ========= =============== ============ =============== ============ ==========
 
