@@ -621,6 +621,163 @@ every comparison of a capacitance in femtofarads or a density in aF/rtHz
 passed whatever the value. The tests of the estimate now set abs=0, and each
 of the eight changes, applied to a scratch copy of the code, fails a test.
 
+15. Overload and reset over the whole range
+===========================================
+
+The figures of this section come from ``signoff sim`` runs of the overload,
+shock and startup benches and of scratch copies of their decks, on the
+extraction of the drawn core with every other cell as its schematic, at the
+corner or crossing named. The overload bench holds +100, -25, -100, +25, +50
+and -25 fF in the low range, and each conversion is read in its own slot of
+the ping-pong hold.
+
+15.1 First sample after an overload at sf
+-----------------------------------------
+
+At sf the p-side gain-boost amplifier of ota_fd saturated in an overload, and
+its output climbed back too slowly for the next sample phase. The sequencer
+now enters the sample phase half a tick after the decision, so the booster
+has the rest of the overloaded period to recover. With no change in ota_fd
+the first sample after each overload read within 0.6% of VEXC dC/Cf at both
+crossings that had failed. The overload bench gave the following figures
+at commits 353db70 and f95eba8, which hold the same bench and circuit.
+
+.. table:: First sample after an overload, worst of three recoveries
+
+   ===================== ============= ============== =========
+   Corner                Recovery (%)  Rail margin    Flags
+   ===================== ============= ============== =========
+   tt                    -0.58         56.3 mV        0 errors
+   ss_cold               -0.60         28.5 mV        0 errors
+   ss_hot                -0.55         103.6 mV       0 errors
+   ff_hot                -4.28         95.8 mV        0 errors
+   fs_hot                -15.8         98.2 mV        0 errors
+   sf_hot_high_rc_high   -0.56         117.3 mV       0 errors
+   sf_cold_low_rc_high   -0.60         25.3 mV        0 errors
+   ===================== ============= ============== =========
+
+With the split CMFB capacitor of 15.4 (commit 16dd22d for fs_hot, 4118289
+elsewhere) every recovery repeated within 0.11 points and every margin
+within 0.1 mV.
+
+15.2 Full-scale reversal of the hold at cap low
+-----------------------------------------------
+
+At ff_hot and fs_hot the overload_recovery row is missed, and the error is
+not the amplifier's. At fs_hot, vout ended the level shift of the +25 fF
+conversion after the -100 fF overloads at 0.941 V, the same as for the
+repeated +25 fF after it, but the held output read 0.799 V against 0.941 V.
+Both misses follow a full-scale reversal of the held output (-25 fF held
+through the overload, +25 fF next, and the reverse after +50 fF). When the
+new holder took the output at tick 31.5, its top plates were kicked to
+0.017 V and 1.578 V on a 1.62 V supply, and the held charge was lost there.
+The repeated value after each reversal read within 0.6%. The shock bench at
+fs_hot shows the same, -3.6% on -22 fF after +15 fF held. This belongs to the
+sample-and-hold, and the overload bench keeps its alternating order.
+
+15.3 Shock after the strobe
+---------------------------
+
+The shock bench holds 20 fF at the strobe and then ramps to +/-100 fF at
+27 fF/us, or rings at 13.6 kHz to +/-53 fF at tick 31.0. At fs_hot, with the
+watch of the level shift deciding from tick 21.5, the ramp took vout 21.5 mV
+past a rail before the decision (commit f95eba8). The OTA runs open loop from
+re opening at 19.0 to ls closing at 20.0, so a shock in that gap moves the
+sense nodes freely, and vout jumps by the accumulated error when ls closes.
+Starting the watch at 20.0 with a decision at 20.5 (commit 3a0d597) gave a
+43.8 mV margin in the same run, with the ramp flagged at 36.9 fF. It also
+flagged every full-scale conversion of the overload bench at fs_hot (five
+flag errors), because vout and vo still move where ls closes and the
+full-scale estimate sits only 42 mV under the threshold at 1.62 V. The
+change was withdrawn, and the shock_rails row stays missed at fs_hot with
+-21.5 mV. A decision in the open-loop gap needs a threshold that allows for
+the level-shift step, or a gap that a shock cannot use, which is left open.
+
+The shock bench gave the following figures. The runs at tt, ss_cold, ss_hot
+and ff_hot were made at commit 4118289, with the watch deciding from 20.5,
+but none of them decided at 20.5, so they hold for the watch from 21.5
+(the tt run at f95eba8 gave the same figures). The fs_hot row is the run at
+f95eba8. The lead is counted from the latest decision on a shock to tick
+31.0, and the flagged dC is the largest at a decision.
+
+.. table:: Shock after the strobe, every period flagged
+
+   ========= ============ =========== ============ ============ ===========
+   Corner    Flag errors  vout margin vo margin    Lead (ticks) Flagged dC
+   ========= ============ =========== ============ ============ ===========
+   tt        0            165.2 mV    254.0 mV     4.5          45.3 fF
+   ss_cold   0            79.2 mV     163.8 mV     3.5          53.8 fF
+   ss_hot    0            94.1 mV     283.9 mV     3.5          53.8 fF
+   ff_hot    0            125.8 mV    335.5 mV     5.5          45.3 fF
+   fs_hot    0            -21.5 mV    277.8 mV     7.5          45.3 fF
+   ========= ============ =========== ============ ============ ===========
+
+In every shocked slot OVER was high, VALID low and the output kept the last
+normal sample within 0.001% of full scale. With the output of the vout
+comparator (OVLV) tied to VSS in a scratch copy of the tt run, the ramps were
+still caught on vo, but both rings were held as valid samples of 1.57 and
+-1.59 V, the bench printed 2 flag errors, a lead of -0.5 ticks and a vout
+margin of -96.2 mV, and all three rows failed.
+
+15.4 Common mode after a short reset
+------------------------------------
+
+With re open in reset, az no longer ties the OTA outputs to VCM, and VCM held
+0.803 V at ss_cold through a 6 us reset. The OTA outputs still sat at 1.5 V
+in reset, and the sense nodes 245 mV below VCM where azi opened in the first
+sample phase (startup bench at ss_cold, commit f95eba8), 218 mV below in the
+next. The slow CMFB capacitor (3.6 pF) was tied to VSS, so at power-up its
+node started at 0 V with the slow sinks off, and its 1 uA integrator needed
+several microseconds to reach them, while the resistive sense of the output
+common mode lagged by its own 4 us. The capacitor is now split between VDD
+and VSS, so the node starts at VDD/2, near its working point of 0.71 V. A
+scratch copy of the same run gave -1.2 mV in the first sample phase and
+-1.9 mV in the next, with the input pair's tail at 0.226 V. Both halves of
+the capacitor are AC ground, so the common-mode loop margins of
+benches/ota_fd_loop.sp at ss_cold moved by less than 0.1 degree (67.6 degrees
+at worst), and the ota bench at ss_cold read 79.8 dB at VCM. The startup
+bench at commit 4118289 gave the following figures.
+
+.. table:: Sense-node common mode against VCM after a 6 us reset
+
+   ========= ==================== ====================
+   Corner    First sample phase   Second sample phase
+   ========= ==================== ====================
+   tt        -5.3 mV              -5.4 mV
+   ss_cold   -1.2 mV              -1.9 mV
+   ss_hot    -4.0 mV              -5.4 mV
+   ff_hot    -11.0 mV             -11.0 mV
+   fs_hot    -7.4 mV              -7.2 mV
+   ========= ==================== ====================
+
+15.5 Inputs beyond full scale without a flag
+--------------------------------------------
+
+An input past full scale is converted without a flag until its estimate
+reaches the comparator's threshold. A scratch copy of the overload deck held
++28, -28, +30, -30 and so on to -48 fF in the low range, one conversion each,
+at commit 16dd22d. The error is the held output less VEXC dC/Cf, as a share
+of the 0.8 V full scale, so a negative figure for a positive input and a
+positive one for a negative input are both short of the ideal.
+
+.. table:: Largest unflagged input and its error, low range
+
+   ========= =============== ============ =============== ============ ==========
+   Corner    Largest (+)     Error        Largest (-)     Error        Flagged
+   ========= =============== ============ =============== ============ ==========
+   tt        36 fF           -2.66% FS    -36 fF          +4.05% FS    38 fF
+   ss_cold   36 fF           -0.36% FS    -36 fF          +0.66% FS    38 fF
+   ss_hot    36 fF           -2.51% FS    -36 fF          +3.52% FS    38 fF
+   ff_hot    34 fF           -21.6% FS    -34 fF          +24.6% FS    36 fF
+   fs_hot    below 28 fF     not run      -28 fF          +1.49% FS    28, -30 fF
+   ========= =============== ============ =============== ============ ==========
+
+At fs_hot +28 fF, the first conversion after reset, was flagged, so the
+positive band lies between 25 and 28 fF there and was not resolved. Each
+input here reverses the sign of the held output, so at ff_hot the figures
+also carry the hold's loss on a full-scale reversal (15.2). At ff_hot
++28 fF read within 0.6% FS when it followed the reset level.
+
 16. Sequencer and model of the ping-pong hold
 =============================================
 
