@@ -40,16 +40,22 @@ rexc  excs  VEXC  50
 cexc  VEXC  0     100p
 
 * Each line toggles with 1 ns edges through 100 Ohm, as the sequencer's
-* outputs do. The lines that are high in reset start by falling.
+* outputs do. The lines that are high in reset start by falling. The hold
+* pairs swap after every period, pair A tracking the even ones.
 vazi  azis  0  pulse({vdd} 0 {on(4.0)}  {edge} {edge} {width(4.0, 32.5)}  {period})
 vaz   azs   0  pulse({vdd} 0 {on(4.5)}  {edge} {edge} {width(4.5, 32.5)}  {period})
 vree  rees  0  pulse({vdd} 0 {on(19.0)} {edge} {edge} {width(19.0, 32.5)} {period})
 vre   res   0  pulse(0 {vdd} {on(5.0)}  {edge} {edge} {width(5.0, 19.5)}  {period})
 vx    xs    0  pulse(0 {vdd} {on(5.5)}  {edge} {edge} {width(5.5, 33.0)}  {period})
 vls   lss   0  pulse(0 {vdd} {on(20.0)} {edge} {edge} {width(20.0, 31.5)} {period})
-vtre  tres  0  pulse({vdd} 0 {on(30.5)} {edge} {edge} {width(30.5, 52.5)} {period})
-vtr   trs   0  pulse({vdd} 0 {on(31.0)} {edge} {edge} {width(31.0, 53.0)} {period})
-vhd   hds   0  pulse(0 {vdd} {on(31.5)} {edge} {edge} {width(31.5, 52.0)} {period})
+vtrea treas 0  pulse({vdd} 0 {on(30.5)} {edge} {edge} {width(30.5, 64.5)} {2*period})
+vtra  tras  0  pulse({vdd} 0 {on(31.0)} {edge} {edge} {width(31.0, 65.0)} {2*period})
+vhdea hdeas 0  pulse(0 {vdd} {on(31.5)} {edge} {edge} {width(31.5, 63.0)} {2*period})
+vhda  hdas  0  pulse(0 {vdd} {on(31.5)} {edge} {edge} {width(31.5, 64.5)} {2*period})
+vtreb trebs 0  pulse(0 {vdd} {on(32.5)} {edge} {edge} {width(32.5, 62.5)} {2*period})
+vtrb  trbs  0  pulse(0 {vdd} {on(33.0)} {edge} {edge} {width(33.0, 63.0)} {2*period})
+vhdeb hdebs 0  pulse({vdd} 0 {on(31.0)} {edge} {edge} {width(31.0, 63.5)} {2*period})
+vhdb  hdbs  0  pulse({vdd} 0 {on(32.5)} {edge} {edge} {width(32.5, 63.5)} {2*period})
 vrng  rngs  0  pwl(0 0 {tp(3)+0.5*tick} 0 {tp(3)+0.5*tick+edge} {vdd})
 razi  azis  AZI  100
 raz   azs   AZ   100
@@ -57,9 +63,14 @@ rree  rees  REE  100
 rre   res   RE   100
 rx    xs    X    100
 rls   lss   LS   100
-rtre  tres  TRE  100
-rtr   trs   TR   100
-rhd   hds   HD   100
+rtrea treas TREA 100
+rtra  tras  TRA  100
+rhdea hdeas HDEA 100
+rhda  hdas  HDA  100
+rtreb trebs TREB 100
+rtrb  trbs  TRB  100
+rhdeb hdebs HDEB 100
+rhdb  hdbs  HDB  100
 rrng  rngs  RNG  100
 
 * ------------------------------------------------------------------------------
@@ -86,7 +97,8 @@ coutn VOUTN 0  10f
 
 * The sample-and-hold's input: its switches and hold capacitors, with the
 * buffer side held at mid-supply
-xsh   VDD 0 VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TRE TR HD shsw
+xsh   VDD 0 VCM VOUTP VOUTN TOPP TOPN OUTP OUTN TREA TRA HDEA HDA TREB TRB HDEB HDB
++     shsw
 vtopp TOPP  0  {vdd/2}
 vtopn TOPN  0  {vdd/2}
 voutp OUTP  0  {vdd/2}

@@ -27,6 +27,7 @@ cgl   gout 0 2p
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(outp) v(outn) v(xsh.topp) v(xsh.topn) v(vdd) i(vdds) v(gout)
++ v(xsh.xsw.topap) v(xsh.xsw.topbp) v(xsh.xsw.topan) v(xsh.xsw.topbn)
 tran 2n 25.78125u
 let vid = v(voutp) - v(voutn)
 let vod = v(outp) - v(outn)
@@ -62,9 +63,13 @@ meas tran ts2 when serr2=40e-6 fall=last from=19.84375u to=25.625u
 let settle_ns = 1e9*max(ts1 - 9.84375u, ts2 - 19.84375u)
 echo "settle_ns = $&settle_ns"
 
-* top plates against the rails over the whole run
-let above = max(vecmax(v(xsh.topp) - v(vdd)), vecmax(v(xsh.topn) - v(vdd)))
-let below = max(vecmax(-v(xsh.topp)), vecmax(-v(xsh.topn)))
+* buffer inputs and every top plate against the rails over the whole run
+let above = -1
+let below = -1
+foreach node xsh.topp xsh.topn xsh.xsw.topap xsh.xsw.topbp xsh.xsw.topan xsh.xsw.topbn
+  let above = max(above, vecmax(v($node) - v(vdd)))
+  let below = max(below, vecmax(-v($node)))
+end
 let top_excursion_mv = 1e3*max(above, below)
 echo "top_excursion_mv = $&top_excursion_mv"
 

@@ -13,15 +13,17 @@ vexcs excs 0    0.9
 rexc  excs VEXC 50
 cexc  VEXC 0    100p
 
-* sample phase, the buffers hold
-xaz2  VDD VEXC frozen azi=1 az=1 ree=1 hd=1 cpar=2p
-xaz6  VDD VEXC frozen azi=1 az=1 ree=1 hd=1 cpar=6p
-* estimate, the buffers hold
-xes2  VDD VEXC frozen ree=1 re=1 x=1 hd=1 cpar=2p
-xes6  VDD VEXC frozen ree=1 re=1 x=1 hd=1 cpar=6p
-* level shift, the buffers track
-xls2  VDD VEXC frozen x=1 ls=1 tre=1 tr=1 cpar=2p
-xls6  VDD VEXC frozen x=1 ls=1 tre=1 tr=1 cpar=6p
+* Pair A tracks and pair B holds in every phase, as the sequencer leaves
+* them from tick 1.0 to 31.0
+* sample phase
+xaz2  VDD VEXC frozen azi=1 az=1 ree=1 cpar=2p
+xaz6  VDD VEXC frozen azi=1 az=1 ree=1 cpar=6p
+* estimate
+xes2  VDD VEXC frozen ree=1 re=1 x=1 cpar=2p
+xes6  VDD VEXC frozen ree=1 re=1 x=1 cpar=6p
+* level shift
+xls2  VDD VEXC frozen x=1 ls=1 cpar=2p
+xls6  VDD VEXC frozen x=1 ls=1 cpar=6p
 
 * DC paths across Cf, C_CLS and C_H wherever a phase leaves a node floating,
 * so no amplifier rails at the operating point. Inductors are open above a
@@ -44,10 +46,14 @@ lfls2p xls2.s2 xls2.voutp 1e12
 lfls2n xls2.s1 xls2.voutn 1e12
 lcls2p xls2.voutp xls2.opl 1e12
 lcls2n xls2.voutn xls2.onl 1e12
+lhls2p xls2.topp xls2.outp 1e12
+lhls2n xls2.topn xls2.outn 1e12
 lfls6p xls6.s2 xls6.voutp 1e12
 lfls6n xls6.s1 xls6.voutn 1e12
 lcls6p xls6.voutp xls6.opl 1e12
 lcls6n xls6.voutn xls6.onl 1e12
+lhls6p xls6.topp xls6.outp 1e12
+lhls6n xls6.topn xls6.outn 1e12
 
 * CMFB gate holders, opened to 1 F for the loop-killed run
 chfaz2 xaz2.xota.cm_fast 0 1e-18
@@ -167,7 +173,9 @@ let zls2 = v(xls2.op) + v(xls2.on)
 let zls6 = v(xls6.op) + v(xls6.on)
 wrdata cm_killed.txt zaz2 zaz6 zes2 zes6 zls2 zls6
 
-* buffers: hold in the sample phase, track in the level shift
+* buffers, each closed through the holding pair: the hold column in the
+* sample phase, the track column in the level shift, where the tracking pair
+* loads vout
 foreach c az2 az6 es2 es6 ls2 ls6
   alter chf{$c} c = 1e-18
   alter chs{$c} c = 1e-18

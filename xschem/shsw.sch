@@ -232,7 +232,7 @@ T {Each input is inverted for the pfet gates and again for the nfet gates. Both 
 one driver per phase, so their charge injection is common mode.} 0 -170 0 0 0.2 0.2 {}
 T {TREA driver} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=l137 sig_type=std_logic lab=trea_up}
 C {lab_pin.sym} 20 -10 0 1 {name=l138 sig_type=std_logic lab=trea_bar}
 C {lab_pin.sym} -20 -40 0 0 {name=l139 sig_type=std_logic lab=TREA}
 C {lab_pin.sym} 20 -40 0 1 {name=l140 sig_type=std_logic lab=VDD}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 1680 60 0 0 {name=l199 sig_type=std_logic lab=hda_bar}
 C {lab_pin.sym} 1720 60 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {TREB driver} 0 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M49 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 230 0 1 {name=l201 sig_type=std_logic lab=treb_up}
 C {lab_pin.sym} 20 290 0 1 {name=l202 sig_type=std_logic lab=treb_bar}
 C {lab_pin.sym} -20 260 0 0 {name=l203 sig_type=std_logic lab=TREB}
 C {lab_pin.sym} 20 260 0 1 {name=l204 sig_type=std_logic lab=VDD}
@@ -398,3 +398,56 @@ C {lab_pin.sym} 1720 330 0 1 {name=l261 sig_type=std_logic lab=hdb_buf}
 C {lab_pin.sym} 1720 390 0 1 {name=l262 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 360 0 0 {name=l263 sig_type=std_logic lab=hdb_bar}
 C {lab_pin.sym} 1720 360 0 1 {name=l264 sig_type=std_logic lab=VSS}
+T {The released pair keeps its top plate on VCM while it still follows OUT, from the
+new holder's hde to its own tre, so that plate cannot be driven past a rail} -400 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -40 0 0 {name=M65 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -70 0 1 {name=l265 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -380 -10 0 1 {name=l266 sig_type=std_logic lab=trea_up}
+C {lab_pin.sym} -420 -40 0 0 {name=l267 sig_type=std_logic lab=HDA}
+C {lab_pin.sym} -380 -40 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -40 0 0 {name=M66 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -70 0 1 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -230 -10 0 1 {name=l270 sig_type=std_logic lab=trea_up}
+C {lab_pin.sym} -270 -40 0 0 {name=l271 sig_type=std_logic lab=HDEB}
+C {lab_pin.sym} -230 -40 0 1 {name=l272 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=M67 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 30 0 1 {name=l273 sig_type=std_logic lab=trea_bar}
+C {lab_pin.sym} -380 90 0 1 {name=l274 sig_type=std_logic lab=trea_down}
+C {lab_pin.sym} -420 60 0 0 {name=l275 sig_type=std_logic lab=HDA}
+C {lab_pin.sym} -380 60 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -250 60 0 0 {name=M68 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 30 0 1 {name=l277 sig_type=std_logic lab=trea_down}
+C {lab_pin.sym} -230 90 0 1 {name=l278 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -270 60 0 0 {name=l279 sig_type=std_logic lab=HDEB}
+C {lab_pin.sym} -230 60 0 1 {name=l280 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -400 260 0 0 {name=M69 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 230 0 1 {name=l281 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -380 290 0 1 {name=l282 sig_type=std_logic lab=treb_up}
+C {lab_pin.sym} -420 260 0 0 {name=l283 sig_type=std_logic lab=HDB}
+C {lab_pin.sym} -380 260 0 1 {name=l284 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -250 260 0 0 {name=M70 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 230 0 1 {name=l285 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -230 290 0 1 {name=l286 sig_type=std_logic lab=treb_up}
+C {lab_pin.sym} -270 260 0 0 {name=l287 sig_type=std_logic lab=HDEA}
+C {lab_pin.sym} -230 260 0 1 {name=l288 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -400 360 0 0 {name=M71 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 330 0 1 {name=l289 sig_type=std_logic lab=treb_bar}
+C {lab_pin.sym} -380 390 0 1 {name=l290 sig_type=std_logic lab=treb_down}
+C {lab_pin.sym} -420 360 0 0 {name=l291 sig_type=std_logic lab=HDB}
+C {lab_pin.sym} -380 360 0 1 {name=l292 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -250 360 0 0 {name=M72 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 330 0 1 {name=l293 sig_type=std_logic lab=treb_down}
+C {lab_pin.sym} -230 390 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -270 360 0 0 {name=l295 sig_type=std_logic lab=HDEA}
+C {lab_pin.sym} -230 360 0 1 {name=l296 sig_type=std_logic lab=VSS}
+T {Buffer input capacitors} -400 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -480 0 0 {name=Ctp model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -510 0 1 {name=l297 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} -400 -450 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -480 0 0 {name=Ctn model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -250 -510 0 1 {name=l299 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} -250 -450 0 1 {name=l300 sig_type=std_logic lab=VSS}
+T {One C_H on each buffer input halves the jump of the input when the new holder's
+bottom plate meets OUT, so a full-scale reversal at 1.62 V leaves it 0.35 V from
+either rail and the off switches on it no room to conduct. The input returns to
+VCM, so its own charge leaves no error.} -400 -420 0 0 0.2 0.2 {}

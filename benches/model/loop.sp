@@ -17,10 +17,10 @@ cexc  VEXC 0    100p
 * Phases
 * ------------------------------------------------------------------------------
 
-xesl  VDD VEXC frozen ree=1 re=1 x=1 hd=1 rng=0
-xesh  VDD VEXC frozen ree=1 re=1 x=1 hd=1 rng=1
-xlsl  VDD VEXC frozen x=1 ls=1 tre=1 tr=1 rng=0
-xlsh  VDD VEXC frozen x=1 ls=1 tre=1 tr=1 rng=1
+xesl  VDD VEXC frozen ree=1 re=1 x=1 rng=0
+xesh  VDD VEXC frozen ree=1 re=1 x=1 rng=1
+xlsl  VDD VEXC frozen x=1 ls=1 rng=0
+xlsh  VDD VEXC frozen x=1 ls=1 rng=1
 
 * DC paths across Cf, C_CLS and C_H, as in the stability bench. At 100 Hz
 * a 1e12 H inductor is 6e14 Ohm against 6e10 Ohm for one Cf unit.
@@ -36,10 +36,14 @@ lflslp xlsl.s2 xlsl.voutp 1e12
 lflsln xlsl.s1 xlsl.voutn 1e12
 lclslp xlsl.voutp xlsl.opl 1e12
 lclsln xlsl.voutn xlsl.onl 1e12
+lhlslp xlsl.topp xlsl.outp 1e12
+lhlsln xlsl.topn xlsl.outn 1e12
 lflshp xlsh.s2 xlsh.voutp 1e12
 lflshn xlsh.s1 xlsh.voutn 1e12
 lclshp xlsh.voutp xlsh.opl 1e12
 lclshn xlsh.voutn xlsh.onl 1e12
+lhlshp xlsh.topp xlsh.outp 1e12
+lhlshn xlsh.topn xlsh.outn 1e12
 
 * ------------------------------------------------------------------------------
 * Cf unit alone
