@@ -8,9 +8,10 @@ shbuf loop gain and phase margin in track and hold
 * pin (outl), where the 2 pF load sits, and measured with a series voltage
 * (run 1) and a shunt current (run 2):
 *   T = -(v1 + i2) / (1 + v1 + i2)
-* The copy trk is in track (tre and tr closed). The copies hld, hhi and hlo
-* are in hold (hd closed) with the output at VCM, VCM + 0.42 V and
-* VCM - 0.42 V.
+* The copies hld, hhi and hlo hold on pair B while pair A tracks, with the
+* output at VCM, VCM + 0.5 V and VCM - 0.5 V. The copy trk is in the
+* hand-over from tick 31.5 to 0.5: A holds, and B still has its bottom plate
+* on OUT and its top plate on VCM.
 
 vdd   VDD  0 {vdd}
 vvo   vo   0 {vdd/2}
@@ -22,13 +23,15 @@ xbias VDD 0 NB PB NC PC VCM bias
 * Sample-and-hold with its loop break
 * ------------------------------------------------------------------------------
 
-* The top plates float in hold, so each output holds its own top plate
+* The buffer inputs float in hold, so each output holds its own input
 * through a 1 TH inductor in series with the output offset (bench only).
 * A 1e12 Ohm resistor is not enough: the top-plate leakage at 105 C moves
 * the output by volts through it. The inductor is open at every frequency
 * of the sweep.
-.subckt cut VDD VCM NB PB NC PC vo tre tr hd outd outl outn shift=0
-xsw   VDD 0 VCM voutp voutn topp topn outl outn tre tr hd shsw
+.subckt cut VDD VCM NB PB NC PC vo trea tra hdea hda treb trb hdeb hdb
++ outd outl outn shift=0
+xsw   VDD 0 VCM voutp voutn topp topn outl outn trea tra hdea hda treb trb hdeb hdb
++     shsw
 xbp   VDD 0 VCM topp outd NB PB NC PC shbuf
 xbn   VDD 0 VCM topn outn NB PB NC PC shbuf
 vinj  outl outd dc 0 ac 0
@@ -43,10 +46,10 @@ vshn  outn shn  {-shift}
 ldcn  shn  topn 1e12
 .ends
 
-xtrk VDD VCM NB PB NC PC vo hi hi lo trk_outd trk_outl trk_outn cut shift=0
-xhld VDD VCM NB PB NC PC vo lo lo hi hld_outd hld_outl hld_outn cut shift=0
-xhhi VDD VCM NB PB NC PC vo lo lo hi hhi_outd hhi_outl hhi_outn cut shift=0.42
-xhlo VDD VCM NB PB NC PC vo lo lo hi hlo_outd hlo_outl hlo_outn cut shift=-0.42
+xtrk VDD VCM NB PB NC PC vo lo lo hi hi lo lo lo hi trk_outd trk_outl trk_outn cut shift=0
+xhld VDD VCM NB PB NC PC vo hi hi lo lo lo lo hi hi hld_outd hld_outl hld_outn cut shift=0
+xhhi VDD VCM NB PB NC PC vo hi hi lo lo lo lo hi hi hhi_outd hhi_outl hhi_outn cut shift=0.5
+xhlo VDD VCM NB PB NC PC vo hi hi lo lo lo lo hi hi hlo_outd hlo_outl hlo_outn cut shift=-0.5
 
 * ------------------------------------------------------------------------------
 * Run

@@ -36,7 +36,9 @@ sample is taken on the top plate at VCM. The other pair holds the last sample be
 and the buffer input, so the off switches on its top plate see only the buffer's offset
 and leak little. The buffer runs open loop from 31.0 to 31.5 while the pairs change. hde
 lets go of the top plate a tick before hd leaves OUT, so the charge left on the buffer
-input does not depend on the sample that was held.} 0 -1500 0 0 0.2 0.2 {}
+input does not depend on the sample that was held. From the new holder's hde to its own
+tre the released pair's top plate is held on VCM, because its bottom plate still follows
+OUT through a full-scale step.} 0 -1500 0 0 0.2 0.2 {}
 T {Side P, pair A} 0 -1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -1200 0 0 {name=Chap model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -1230 0 1 {name=l1 sig_type=std_logic lab=topap}
@@ -440,14 +442,22 @@ C {lab_pin.sym} -230 330 0 1 {name=l293 sig_type=std_logic lab=treb_down}
 C {lab_pin.sym} -230 390 0 1 {name=l294 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -270 360 0 0 {name=l295 sig_type=std_logic lab=HDEA}
 C {lab_pin.sym} -230 360 0 1 {name=l296 sig_type=std_logic lab=VSS}
-T {Buffer input capacitors} -400 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -480 0 0 {name=Ctp model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 -510 0 1 {name=l297 sig_type=std_logic lab=TOPP}
+T {Top-plate capacitors} -400 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -480 0 0 {name=Ctap model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -510 0 1 {name=l297 sig_type=std_logic lab=topap}
 C {lab_pin.sym} -400 -450 0 1 {name=l298 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -480 0 0 {name=Ctn model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} -250 -510 0 1 {name=l299 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} -250 -450 0 1 {name=l300 sig_type=std_logic lab=VSS}
-T {One C_H on each buffer input halves the jump of the input when the new holder's
-bottom plate meets OUT, so a full-scale reversal at 1.62 V leaves it 0.35 V from
-either rail and the off switches on it no room to conduct. The input returns to
-VCM, so its own charge leaves no error.} -400 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -480 0 0 {name=Ctbp model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 -510 0 1 {name=l299 sig_type=std_logic lab=topbp}
+C {lab_pin.sym} -300 -450 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -480 0 0 {name=Ctan model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 -510 0 1 {name=l301 sig_type=std_logic lab=topan}
+C {lab_pin.sym} -200 -450 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -480 0 0 {name=Ctbn model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 -510 0 1 {name=l303 sig_type=std_logic lab=topbn}
+C {lab_pin.sym} -100 -450 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {A C_H from each top plate to VSS halves the jump of the buffer input when the new
+holder's bottom plate meets OUT, so a full-scale reversal at 1.62 V leaves the input
+0.35 V from either rail and the off switches on it no room to conduct. It sits on the
+top plate and not on the buffer input because it is charged on VCM with C_H. On the
+input, its charge would follow the old output through the buffer's finite gain and
+add 0.5 mV of the previous sample at tt.} -400 -420 0 0 0.2 0.2 {}
