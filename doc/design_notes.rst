@@ -620,3 +620,44 @@ pytest.approx adds an absolute tolerance of 1e-12 to its relative one, so
 every comparison of a capacitance in femtofarads or a density in aF/rtHz
 passed whatever the value. The tests of the estimate now set abs=0, and each
 of the eight changes, applied to a scratch copy of the code, fails a test.
+
+14. Hold over the whole range
+=============================
+
+The channel figures of this section come from ``signoff sim`` runs on the
+extraction of the drawn core with every other cell as its schematic. The
+figures of the hold alone come from benches/sh_check.sp, shbuf_loop.sp and
+scratch decks with the sh_hold stimulus, on the schematic. The corner is
+named with each figure.
+
+14.1 Released top plate driven to the rails
+-------------------------------------------
+
+The transfer bench at fs_hot on commit 6b5cfd7 gave inl_low 5.02% FS,
+inl_high 6.79% FS, sens_low -4.42% and sens_high -6.85%. The first held
+sample (-25 fF) was within 6.3 mV of its ideal value, but every large
+reversal lost swing (+20 fF after -25 fF read 84 mV low). A scratch deck of
+the hold alone at fs_hot, stepping VOUT by +/-0.47 V a side, lost 134 mV
+after the reversal. The released pair's top plate floated from tick 31.0 to
+0.5 while its bottom plate followed OUT through the whole step, so it was
+driven to a rail, and the off hde switch between it and the buffer input
+conducted into the new holder. The released pair's top plate is now held on
+VCM from the new holder's hde until its own tre, by a local gate in shsw
+(tre or hd with the other pair's hde). The error fell to 43 mV.
+
+14.2 Buffer input at the rails in the hand-over
+-----------------------------------------------
+
+The rest came from the buffer input itself. When the new holder's bottom
+plate meets OUT, the buffer input jumps by nearly the whole output step, and
+at fs_hot it came within 18 mV of VSS on one side and 23 mV of VDD on the
+other. One C_H from each buffer input to VSS halved the jump, and the same
+deck then held both samples within 0.3 mV. The square bench at tt then read
++0.066%, outside its 0.05% limit. The buffer input carries the output over
+the buffer's gain, so the charge on that capacitor followed the previous
+sample (0.5 mV a side after a full-scale reversal). The capacitor was moved
+to each pair's top plate, where it is charged on VCM with C_H. The square
+bench then read +0.0016% at tt and -0.046% at fs_hot, and the hold deck
+0.93 to 0.97 mV low at both signs of +/-0.47 V a side, a gain of 0.999 set
+by the buffer's finite gain at half feedback. The buffer inputs now stay at
+least 0.41 V from either rail at fs_hot (transfer.top_excursion_mv -408).
