@@ -21,6 +21,11 @@ T {PB, NC and PC are not used. With the PC cascode the PB unit
 drain sits 0.32 V below VDD at ss 105 C, which leaves no room
 for VCM + 0.42 V at 1.62 V, so the sources and cascodes take
 local references that track the headroom they need} -900 -720 0 0 0.2 0.2 {}
+T {The input stays on VCM in hold, so only the output swings.
+Two stacked devices on each side need about 4kT/q each at
+105 C. At fs 1.62 V 105 C the loop gain at half feedback is
+68 dB at VCM and 39 dB at VCM + 0.5 V, against a full scale
+of VCM +/- 0.47 V there} -900 -560 0 0 0.2 0.2 {}
 T {Input pair} 0 -1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1000 0 0 {name=Minp L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 1 {name=l1 sig_type=std_logic lab=fold_a}
