@@ -445,19 +445,21 @@ C {lab_pin.sym} -230 360 0 1 {name=l296 sig_type=std_logic lab=VSS}
 T {Top-plate capacitors} -400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -480 0 0 {name=Ctap model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -510 0 1 {name=l297 sig_type=std_logic lab=topap}
-C {lab_pin.sym} -400 -450 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -400 -450 0 1 {name=l298 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -480 0 0 {name=Ctbp model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -510 0 1 {name=l299 sig_type=std_logic lab=topbp}
-C {lab_pin.sym} -300 -450 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -300 -450 0 1 {name=l300 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -480 0 0 {name=Ctan model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -510 0 1 {name=l301 sig_type=std_logic lab=topan}
-C {lab_pin.sym} -200 -450 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 -450 0 1 {name=l302 sig_type=std_logic lab=VCM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -480 0 0 {name=Ctbn model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} -100 -510 0 1 {name=l303 sig_type=std_logic lab=topbn}
-C {lab_pin.sym} -100 -450 0 1 {name=l304 sig_type=std_logic lab=VSS}
-T {A C_H from each top plate to VSS halves the jump of the buffer input when the new
+C {lab_pin.sym} -100 -450 0 1 {name=l304 sig_type=std_logic lab=VCM}
+T {A C_H from each top plate to VCM halves the jump of the buffer input when the new
 holder's bottom plate meets OUT, so a full-scale reversal at 1.62 V leaves the input
 0.35 V from either rail and the off switches on it no room to conduct. It sits on the
-top plate and not on the buffer input because it is charged on VCM with C_H. On the
+top plate and not on the buffer input because it is emptied on VCM with C_H. On the
 input, its charge would follow the old output through the buffer's finite gain and
-add 0.5 mV of the previous sample at tt.} -400 -420 0 0 0.2 0.2 {}
+add 0.5 mV of the previous sample at tt. Its far plate is VCM and not VSS, so the
+holder needs no charge from OUT while VCM rises at power-up. To VSS, OUT went to
+VDD in reset and its off hd switches pulled vout up in the first conversion at ff_hot.} -400 -420 0 0 0.2 0.2 {}
