@@ -661,3 +661,34 @@ bench then read +0.0016% at tt and -0.046% at fs_hot, and the hold deck
 0.93 to 0.97 mV low at both signs of +/-0.47 V a side, a gain of 0.999 set
 by the buffer's finite gain at half feedback. The buffer inputs now stay at
 least 0.41 V from either rail at fs_hot (transfer.top_excursion_mv -408).
+
+14.3 Holder railed after power-up
+---------------------------------
+
+With the top-plate capacitors returned to VSS (commit 628d7cb), the transfer
+bench at ff_hot flagged its first two conversions OVER. In reset pair B holds,
+and while VCM rose at power-up the buffer had to lift its input through the
+divider of C_H and the top-plate capacitor, so OUT went to VDD on both sides.
+The tracking pair's off hd switches then pulled both vout nodes up together in
+the first level shift, which has no common-mode control on vout, and the vout
+comparator tripped. The capacitors now go to VCM, so the holder needs no
+charge from OUT while VCM rises. A scratch copy of the transfer bench that
+stops after two conversions showed the same level shift settled with the
+shsw of commit 6b5cfd7 at ff_hot.
+
+14.4 Figures over the corners
+-----------------------------
+
+The table lists the runs of the hold's rows. The transfer and range runs at
+tt, ss_cold and ss_hot, the stability runs and the square run at ss_cold
+were made on commit 628d7cb, whose hold differs from the final one only in
+the far plate of the top-plate capacitors. The remaining runs are on commit
+9e1f8b5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Corner
+     - Transfer: sens_low, inl_low, sens_high, inl_high, top_excursion_mv
+     - Range err8, square, square_vo, stab_sh
