@@ -692,3 +692,46 @@ the far plate of the top-plate capacitors. The remaining runs are on commit
    * - Corner
      - Transfer: sens_low, inl_low, sens_high, inl_high, top_excursion_mv
      - Range err8, square, square_vo, stab_sh
+   * - tt
+     - -0.504%, 0.015% FS, -0.491%, 0.004% FS, -352
+     - 0.257% FS, +0.0020%, 7.3 mV, 84.7 degrees
+   * - ss_cold
+     - -0.684%, 0.456% FS, -0.470%, 0.002% FS, -379
+     - 0.171% FS, -0.011%, 25.2 mV, not run
+   * - ss_hot
+     - -0.461%, 0.041% FS, -0.438%, 0.002% FS, -338
+     - not run
+   * - ff_hot
+     - -0.567%, 0.010% FS, -0.553%, 0.007% FS, -539
+     - FFRANGE, not run, not run, FFSTAB
+   * - fs_hot
+     - -0.668%, 0.080% FS, -0.620%, 0.048% FS, -407
+     - 0.448% FS, -0.044%, 54.6 mV, 84.0 degrees
+
+The largest nonlinearity, inl_low at ss_cold, is the first conversion after
+reset, which reads 10 mV (differential) short of the line through the others.
+This is the first-point residual of section 12, whose cause is still open.
+At fs_hot err8 is mostly the static slope error of -0.67%. square_vo follows
+the OTA's gain at the ends of the swing and reads 54.6 mV at fs_hot against
+7.3 mV at tt, the same after a reversal as after a repeat. With the tracking
+pairs' top plates moved to the buffer inputs in a scratch copy of shsw, the
+square bench at tt held about 5.6 mV for either sign and read square_pct
+-1.8e5% and square_vo 12.6 mV.
+
+14.5 Droop and memory of the held sample
+----------------------------------------
+
+A scratch deck with the sequencer held +20 fF, then three periods of +100 fF,
+then -20 fF three times and three periods of -100 fF, in the low range at
+fs_hot (commit 628d7cb). Pair A held the first sample through the overloaded
+periods and moved from +0.753389 to +0.753384 V, and pair B held the second
+and moved from -0.751179 to -0.751174 V. The droop is under 2 uV per period
+with either pair, read at tick 29.5.
+
+The square bench gives the memory as the held sample after a full-scale
+reversal against the same value repeated. It is 0.01 to 0.02 mV at tt and
+0.38 to 0.45 mV towards the previous sample at fs_hot (0.05% FS). The hold
+alone (commit 5f36d57), stepped by +/-0.47 V a side at fs_hot, held the
+first step and the reversal 0.97 and 0.93 mV short, the same within 0.04 mV,
+which points to vout rather than the hold for the memory at fs_hot. vout was
+not probed there.
