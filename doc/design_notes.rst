@@ -703,7 +703,7 @@ the far plate of the top-plate capacitors. The remaining runs are on commit
      - not run
    * - ff_hot
      - -0.567%, 0.010% FS, -0.553%, 0.007% FS, -539
-     - FFRANGE, not run, not run, FFSTAB
+     - 0.408% FS, not run, not run, 83.7 degrees
    * - fs_hot
      - -0.668%, 0.080% FS, -0.620%, 0.048% FS, -407
      - 0.448% FS, -0.044%, 54.6 mV, 84.0 degrees
