@@ -679,11 +679,11 @@ shsw of commit 6b5cfd7 at ff_hot.
 14.4 Figures over the corners
 -----------------------------
 
-The table lists the runs of the hold's rows. The transfer and range runs at
-tt, ss_cold and ss_hot, the stability runs and the square run at ss_cold
-were made on commit 628d7cb, whose hold differs from the final one only in
-the far plate of the top-plate capacitors. The remaining runs are on commit
-9e1f8b5.
+The table lists the runs of the hold's rows. The transfer runs at tt,
+ss_cold and ss_hot, the range runs at tt, ss_cold and fs_hot, the stability
+runs at tt and fs_hot and the square run at ss_cold were made on commit
+628d7cb, whose hold differs from the final one only in the far plate of the
+top-plate capacitors. The remaining runs are on commit 9e1f8b5.
 
 .. list-table::
    :header-rows: 1
