@@ -700,10 +700,10 @@ top-plate capacitors. The remaining runs are on commit 9e1f8b5.
      - 0.171% FS, -0.011%, 25.2 mV, not run
    * - ss_hot
      - -0.461%, 0.041% FS, -0.438%, 0.002% FS, -338
-     - not run
+     - not run, -0.0036%, 6.4 mV, not run
    * - ff_hot
      - -0.567%, 0.010% FS, -0.553%, 0.007% FS, -539
-     - 0.408% FS, not run, not run, 83.7 degrees
+     - 0.408% FS, +0.015%, 9.7 mV, 83.7 degrees
    * - fs_hot
      - -0.668%, 0.080% FS, -0.620%, 0.048% FS, -407
      - 0.448% FS, -0.044%, 54.6 mV, 84.0 degrees
