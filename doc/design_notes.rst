@@ -621,6 +621,121 @@ every comparison of a capacitance in femtofarads or a density in aF/rtHz
 passed whatever the value. The tests of the estimate now set abs=0, and each
 of the eight changes, applied to a scratch copy of the code, fails a test.
 
+14. Hold over the whole range
+=============================
+
+The channel figures of this section come from ``signoff sim`` runs on the
+extraction of the drawn core with every other cell as its schematic. The
+figures of the hold alone come from benches/sh_check.sp, shbuf_loop.sp and
+scratch decks with the sh_hold stimulus, on the schematic. The corner is
+named with each figure.
+
+14.1 Released top plate driven to the rails
+-------------------------------------------
+
+The transfer bench at fs_hot on commit 6b5cfd7 gave inl_low 5.02% FS,
+inl_high 6.79% FS, sens_low -4.42% and sens_high -6.85%. The first held
+sample (-25 fF) was within 6.3 mV of its ideal value, but every large
+reversal lost swing (+20 fF after -25 fF read 84 mV low). A scratch deck of
+the hold alone at fs_hot, stepping VOUT by +/-0.47 V a side, lost 134 mV
+after the reversal. The released pair's top plate floated from tick 31.0 to
+0.5 while its bottom plate followed OUT through the whole step, so it was
+driven to a rail, and the off hde switch between it and the buffer input
+conducted into the new holder. The released pair's top plate is now held on
+VCM from the new holder's hde until its own tre, by a local gate in shsw
+(tre or hd with the other pair's hde). The error fell to 43 mV.
+
+14.2 Buffer input at the rails in the hand-over
+-----------------------------------------------
+
+The rest came from the buffer input itself. When the new holder's bottom
+plate meets OUT, the buffer input jumps by nearly the whole output step, and
+at fs_hot it came within 18 mV of VSS on one side and 23 mV of VDD on the
+other. One C_H from each buffer input to VSS halved the jump, and the same
+deck then held both samples within 0.3 mV. The square bench at tt then read
++0.066%, outside its 0.05% limit. The buffer input carries the output over
+the buffer's gain, so the charge on that capacitor followed the previous
+sample (0.5 mV a side after a full-scale reversal). The capacitor was moved
+to each pair's top plate, where it is charged on VCM with C_H. The square
+bench then read +0.0016% at tt and -0.046% at fs_hot, and the hold deck
+0.93 to 0.97 mV low at both signs of +/-0.47 V a side, a gain of 0.999 set
+by the buffer's finite gain at half feedback. The buffer inputs now stay at
+least 0.41 V from either rail at fs_hot (transfer.top_excursion_mv -408).
+
+14.3 Holder railed after power-up
+---------------------------------
+
+With the top-plate capacitors returned to VSS (commit 628d7cb), the transfer
+bench at ff_hot flagged its first two conversions OVER. In reset pair B holds,
+and while VCM rose at power-up the buffer had to lift its input through the
+divider of C_H and the top-plate capacitor, so OUT went to VDD on both sides.
+The tracking pair's off hd switches then pulled both vout nodes up together in
+the first level shift, which has no common-mode control on vout, and the vout
+comparator tripped. The capacitors now go to VCM, so the holder needs no
+charge from OUT while VCM rises. A scratch copy of the transfer bench that
+stops after two conversions showed the same level shift settled with the
+shsw of commit 6b5cfd7 at ff_hot.
+
+14.4 Figures over the corners
+-----------------------------
+
+The table lists the runs of the hold's rows. The transfer runs at tt,
+ss_cold and ss_hot, the range runs at tt, ss_cold and fs_hot, the stability
+runs at tt and fs_hot and the square run at ss_cold were made on commit
+628d7cb, whose hold differs from the final one only in the far plate of the
+top-plate capacitors. The remaining runs are on commit 9e1f8b5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Corner
+     - Transfer: sens_low, inl_low, sens_high, inl_high, top_excursion_mv
+     - Range err8, square, square_vo, stab_sh
+   * - tt
+     - -0.504%, 0.015% FS, -0.491%, 0.004% FS, -352
+     - 0.257% FS, +0.0020%, 7.3 mV, 84.7 degrees
+   * - ss_cold
+     - -0.684%, 0.456% FS, -0.470%, 0.002% FS, -379
+     - 0.171% FS, -0.011%, 25.2 mV, not run
+   * - ss_hot
+     - -0.461%, 0.041% FS, -0.438%, 0.002% FS, -338
+     - not run, -0.0036%, 6.4 mV, not run
+   * - ff_hot
+     - -0.567%, 0.010% FS, -0.553%, 0.007% FS, -539
+     - 0.408% FS, +0.015%, 9.7 mV, 83.7 degrees
+   * - fs_hot
+     - -0.668%, 0.080% FS, -0.620%, 0.048% FS, -407
+     - 0.448% FS, -0.044%, 54.6 mV, 84.0 degrees
+
+The largest nonlinearity, inl_low at ss_cold, is the first conversion after
+reset, which reads 10 mV (differential) short of the line through the others.
+This is the first-point residual of section 12, whose cause is still open.
+At fs_hot err8 is mostly the static slope error of -0.67%. square_vo follows
+the OTA's gain at the ends of the swing and reads 54.6 mV at fs_hot against
+7.3 mV at tt, the same after a reversal as after a repeat. With the tracking
+pairs' top plates moved to the buffer inputs in a scratch copy of shsw, the
+square bench at tt held about 5.6 mV for either sign and read square_pct
+-1.8e5% and square_vo 12.6 mV.
+
+14.5 Droop and memory of the held sample
+----------------------------------------
+
+A scratch deck with the sequencer held +20 fF, then three periods of +100 fF,
+then -20 fF three times and three periods of -100 fF, in the low range at
+fs_hot (commit 628d7cb). Pair A held the first sample through the overloaded
+periods and moved from +0.753389 to +0.753384 V, and pair B held the second
+and moved from -0.751179 to -0.751174 V. The droop is under 2 uV per period
+with either pair, read at tick 29.5.
+
+The square bench gives the memory as the held sample after a full-scale
+reversal against the same value repeated. It is 0.01 to 0.02 mV at tt and
+0.38 to 0.45 mV towards the previous sample at fs_hot (0.05% FS). The hold
+alone (commit 5f36d57), stepped by +/-0.47 V a side at fs_hot, held the
+first step and the reversal 0.97 and 0.93 mV short, the same within 0.04 mV,
+which points to vout rather than the hold for the memory at fs_hot. vout was
+not probed there.
+
 15. Overload and reset over the whole range
 ===========================================
 
