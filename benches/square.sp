@@ -31,7 +31,7 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* Conversion k is held from tick 0.5 of period k+1, with VALID or OVER, and
+* Conversion k is held from tick 1.0 of period k+1, with VALID or OVER, and
 * read at tick 29.5 there. The end of its level shift is tick 30.5 of period
 * k, where the tracking pair's top plate opens.
 .csparam t_zero={t0}
@@ -49,6 +49,7 @@ let vo = v(xdut.xca.op) - v(xdut.xca.on)
 
 * held samples, with their flags
 let flags = 0
+let v_half = v_supply/2
 foreach k 4 5 8 11
   let t_read = t_zero + ($k + 1)*t_period + 29.5*t_tick
   meas tran held_$k find vod at=$&t_read
@@ -73,12 +74,26 @@ foreach k 1 2 3 4 5 6 9
 end
 let vo_end_mv = 1e3*vo_end
 
+* OUT where VALID rises after each full-scale reversal, against its value at
+* tick 29.5 of the same slot, so the hand-over at 31.5 has settled by then
+let settle = 0
+foreach k 1 2 3 4 5 6 9
+  let t_slot = t_zero + ($k + 1)*t_period
+  let t_late = t_slot + 29.5*t_tick
+  meas tran t_rise when v(valid)=$&v_half rise=1 td=$&t_slot
+  meas tran first find vod at=$&t_rise
+  meas tran late find vod at=$&t_late
+  let settle = max(settle, abs(first - late))
+end
+let settle_mv = 1e3*settle
+
 echo "alternating_v_ff = $&alternating"
 echo "repeated_v_ff = $&repeated"
 echo "flagged_samples = $&flags"
 if flags = 0
   echo "square_pct = $&square_pct"
   echo "vo_end_mv = $&vo_end_mv"
+  echo "settle_mv = $&settle_mv"
 else
   echo "a held sample was read with VALID low or OVER high"
 end
