@@ -107,11 +107,6 @@ module seq (
   logic az_reg;
   logic primed;
 
-  // The buffers settle from the hand-over at 31.5 until 1.0, so the flags are
-  // the AND of the slot's half-tick register and a whole-tick window that opens
-  // at 1.0. One input moves at any edge, so neither flag can glitch.
-  logic valid_slot, over_slot, settled;
-
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       azi_body  <= 1'b1;
@@ -127,7 +122,6 @@ module seq (
       hde_b_body <= 1'b1;
       recover   <= 1'b0;
       primed    <= 1'b0;
-      settled   <= 1'b0;
     end else begin
       if      (tick_next == 5'd1)  azi_body <= azi_lead;
       else if (tick_next == 5'd4)  azi_body <= 1'b0;
@@ -179,10 +173,7 @@ module seq (
 
       // The first period after release samples the held reset level, so VALID
       // waits for the period after it
-      if (tick_next == 5'd1) primed <= 1'b1;
-
-      if      (tick_next == 5'd1)  settled <= 1'b1;
-      else if (tick_next == 5'd31) settled <= 1'b0;
+      if (tick_next == 5'd2) primed <= 1'b1;
     end
 
   // ------------------------------------------------------------------------------
@@ -194,8 +185,8 @@ module seq (
       az_reg    <= 1'b1;
       tre_a     <= 1'b1;
       tre_b     <= 1'b0;
-      valid_slot <= 1'b0;
-      over_slot <= 1'b0;
+      valid     <= 1'b0;
+      over      <= 1'b0;
       azi_lead  <= 1'b1;
       ree_lead  <= 1'b1;
       re_tail   <= 1'b0;
@@ -222,11 +213,13 @@ module seq (
         else         tre_b <= 1'b0;
       end
 
-      if      (tick == 5'd0)  valid_slot <= primed & !over_held;
-      else if (tick == 5'd30) valid_slot <= 1'b0;
+      // The buffers settle from the hand-over at 31.5 for two ticks at the
+      // lowest supply, so the flags rise at 1.5
+      if      (tick == 5'd1)  valid <= primed & !over_held;
+      else if (tick == 5'd30) valid <= 1'b0;
 
-      if      (tick == 5'd0)  over_slot <= primed & over_held;
-      else if (tick == 5'd30) over_slot <= 1'b0;
+      if      (tick == 5'd1)  over <= primed & over_held;
+      else if (tick == 5'd30) over <= 1'b0;
 
       // Either comparator's latch follows it while st is high
       if (tick == 5'd18)
@@ -298,8 +291,6 @@ module seq (
   assign x   = (x_body | x_lead) & !recover_x;
   assign hde_a = hde_a_body | hde_a_lead;
   assign hde_b = hde_b_body | hde_b_lead;
-  assign valid = valid_slot & settled;
-  assign over  = over_slot & settled;
 
   // A shock opens the level shift at the edge that decides it
   assign ls  = (ls_body | ls_tail) & !overload;
