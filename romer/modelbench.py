@@ -33,11 +33,11 @@ LOOP_FREQUENCY = 100.0
 
 # Constants of the design, not block runs at the corner: vod_swing from the
 # folded cascode's output range, ovl_vod from the ovd trip point, and
-# hold_memory from the ping-pong hold's scratch deck at tt (1.0 mV kept of a
-# full-scale 0.8 V sample)
+# hold_memory from the square bench at tt (0.015 mV of a full-scale 0.8 V
+# sample kept after a reversal, design note 14.5)
 LOGIC_THRESHOLD = 9 / 11           # ovd trip point as a share of VDD
 SWING_MARGIN = 0.25                # output range from each rail, in V
-HOLD_MEMORY = 1.0e-3 / 0.8
+HOLD_MEMORY = 0.015e-3 / 0.8
 
 TONE_FREQUENCY = 500.0
 TONE_AMPLITUDE_FF = 20.0

@@ -183,7 +183,7 @@ def test_parameters_from_block_runs():
     assert params["sense_sigma"] == pytest.approx(6.32455532e-5, rel=1e-8, abs=0)
     assert params["out_sigma"] == pytest.approx(1e-3)
     assert params["a_end"] == 5e3 and params["c_sense"] == 3e-12
-    assert params["hold_memory"] == pytest.approx(1.0e-3 / 0.8, rel=1e-12)
+    assert params["hold_memory"] == pytest.approx(0.015e-3 / 0.8, rel=1e-12)
 
 
 # ------------------------------------------------------------------------------
