@@ -953,12 +953,13 @@ hde of a pair closes   held = sample + hold_memory x OUT
 hde and hd high        OUT = held of that pair
 =====================  =====================================================
 
-hold_memory is 1.25e-3, the 1.0 mV of a full-scale 0.8 V sample that the
-held output kept after a reversal in the scratch deck of note 13.2. It is a
-constant of the model bench, as are vod_swing and ovl_vod, and it is worth
-its place because it takes 0.125% FS of the 0.2% FS that the logic bench
-allows. The model bench's hold gain comes from two held samples of opposite
-sign, so it carries about half of hold_memory as well.
+hold_memory was first 1.25e-3, the 1.0 mV of a full-scale 0.8 V sample that
+the held output kept after a reversal in the scratch deck of note 13.2. With
+the top-plate capacitors of note 14 the square bench gives 0.01 to 0.02 mV at
+tt, so hold_memory is now 1.875e-5 (0.015 mV of 0.8 V). It is a constant of
+the model bench, as are vod_swing and ovl_vod. The model bench's hold gain
+comes from two held samples of opposite sign, so it carries about half of
+hold_memory as well.
 
 The model bench at tt printed sens_agree_pct = 0.3695 (31.857 mV/fF from the
 transistors, 31.974 mV/fF from the model) and sndr_db = 35.45. The logic
@@ -980,7 +981,7 @@ tables fall as 1/f above it.
 The static points of the model bench were taken by held_samples, which
 holds an OVER-flagged sample like a VALID one, and benches/model/static.sp
 did not save OVER. The deck now saves it, runs to 58.6 us so that the
-sample of the last conversion is read 29 ticks after VALID rises, and the
+sample of the last conversion is read at tick 29.5 of its slot, and the
 points come from static_samples.
 
 16.5 Parameter copy without its run

@@ -392,3 +392,223 @@ overloaded period holds instead of tracking (design note 8.4).
      - OVER is described as flagging a slot whose conversion was
        overloaded, with OUTP - OUTN repeating the last normal sample
      - README port table
+
+6. Review over the whole specified range
+========================================
+
+The channel signed off at four corners was run at a fifth process corner,
+at the kit's skewed corners outside CI and on input sequences that its
+benches had never used. The cases below were found there, on the extraction
+of the drawn core with every other cell as its schematic, and each changed
+the plan. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - fs, 1.62 V, 105 C with R and C low: Cf is 23.8 fF, so +/-25 fF asks
+       +/-0.946 V differential, and the held output compressed by 2% FS at
+       its ends (inl_low 0.89, inl_high 0.82, range_toggle 0.54% FS). On the
+       first ping-pong hold the released pair's top plate was driven to the
+       rails at the hand-over and the transfer bench read inl_high 6.79% FS
+       there (design note 14.1).
+     - rows missed inside the specified range
+     - fifth locked corner fs_hot; the released top plate is held on VCM
+       from the new holder's hde to its own tre, and each top plate carries
+       a second capacitor charged on VCM that halves the buffer input's jump
+       (design notes 14.1 to 14.3)
+     - every row at fs_hot (signoff/romer.toml and signoff/ctcore.toml);
+       make crossings at sf and fs, both supply and both temperature ends
+       (design note 17)
+   * - 32
+     - Alternating +/-25 fF at tt: the level shift cut the gain error only 3
+       to 4 times, because C_H was recharged from the previous sample through
+       C_CLS (vo ended the level shift 0.197 V from VCM after a reversal).
+     - technique weakened; 0.12% FS of memory a full-scale step
+     - ping-pong hold, whose tracking pair has its top plate on VCM and
+       follows vout from the estimate on (design note 13.1)
+     - square bench at every corner (rows square, square_vo); a scratch
+       copy with the tracking pair's top plates on the buffer inputs read
+       square_pct -1.8e5% at tt
+   * - 33
+     - sf, 1.98 V, 105 C and sf, 1.62 V, -40 C with R and C high: the first
+       sample after a +/-100 fF overload read +69.8% and +30.4% off with
+       VALID high, because the p-side booster's output fell to VSS and was
+       still short of its working point when azi opened.
+     - wrong sample flagged valid
+     - an overloaded period enters its sample phase early, at the rising
+       edge after the decision, so every saturated node has the rest of the
+       period to come back; no booster clamp was needed (design note 15)
+     - overload bench at every corner (row overload_recovery) and at the
+       crossings sf_hot_high_rc_high and sf_cold_low_rc_high (-0.56% and
+       -0.60%)
+   * - 34
+     - A shock after the strobe (dC 20 fF at 18.5, then rising to 53 or
+       100 fF by tr) was held as 1.385 V with VALID high, and drove vout to
+       1.73 V and -0.15 V on a 1.62 V supply.
+     - wrong sample flagged valid; junctions forward-biased
+     - a second comparator on vout (OVLV) and both comparators watched at
+       every half tick from 21.5 to 30.5; a decision opens ls at once and
+       starts the early sample phase
+     - shock bench at every corner (rows shock, shock_rails, shock_lead);
+       tb/seq_tb.sv takes a shock at every watched half tick; a scratch copy
+       with OVLV tied to VSS gave flag_errors 2 and a vout margin of -96.2 mV
+       at tt. shock_rails stays missed at fs_hot after three attempts
+       (design note 17.2, signoff/pending)
+   * - 35
+     - Reset at ss_cold: the OTA outputs held VCM at 1.49 V, the lone azi
+       nfet was cut off, and the first sample phase after a 6 us reset ended
+       with the sense nodes 168 mV below VCM. The cause was the OTA's slow
+       CMFB capacitor, tied to VSS, which started at 0 V and held the
+       outputs high through reset.
+     - first sample at risk
+     - re stays open in reset, and the slow CMFB capacitor is split between
+       the rails so that it starts near its working point (design note 15)
+     - startup bench at every corner (row startup_sense_cm, +/-50 mV); the
+       same bench before the split read -244.5 mV at ss_cold
+   * - 36
+     - Eight changes to the noise estimate's code, the sample instant moved
+       from 17.5 to 2.5 ticks, the model bench's loop gain read at 200 Hz
+       and the model's static output with its sign flipped all passed every
+       test.
+     - judged figures unpinned
+     - an ngspice known answer of the capacitance measure, parts of similar
+       size each asserted, az taking the thermal part only, the phase table
+       against the sequencer's levels, a case that settles from a wrong value
+       after VALID rises, loop gains read by frequency, static points that
+       keep their sign (design notes 13.4 and 16)
+     - tests/test_noisebench.py, tests/test_samples.py,
+       tests/test_modelbench.py; each change, applied to a scratch copy of
+       the code, failed a test
+
+7. Review of the ping-pong hold and the watch
+=============================================
+
+The hold and overload change was reviewed from the specification and the
+plan with the change as built, without the project's code. The figures of
+the failing cases were calculated by the review from the plan and were not
+simulated. The last column gives the run or test that settles each case on
+the channel (extraction of the drawn core, every other cell as its
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The buffer has one tick from the hand-over at 31.5 to VALID's rise at
+       0.5 to settle a full-scale reversal; the review estimated 40 mV a side
+       left. The transfer bench at tt on the ping-pong hold showed OUT 5.1 mV
+       (differential) from its settled value where VALID rose after a
+       reversal, and a scratch copy of the square bench at fs_hot showed
+       1.5 mV at tick 1.0 and 0.003 mV at 1.5.
+     - wrong sample flagged valid
+     - VALID and OVER rise at 1.5 (design note 17.1)
+     - square bench at every corner (row square_settle, OUT where VALID
+       rises against tick 29.5 after each reversal; 2.04 mV at fs_hot with
+       VALID at 1.0, 0.11 mV at 1.5); tb/seq_tb.sv and tb/logic_tb.sv check
+       VALID and OVER from 1.5
+   * - 38
+     - The released pair's top plate floats while its bottom plate follows
+       OUT through the reversal, so it is driven past a rail at fs_hot and
+       leaks into the new holder.
+     - risk; wrong sample flagged valid at the upper estimate
+     - the released top plate is held on VCM from the new holder's hde to
+       its own tre (design note 14.1)
+     - transfer and square benches at fs_hot (rows inl_low, inl_high,
+       square); transfer prints top_excursion_mv
+   * - 39
+     - The OTA and buffer gains are required at VCM +/- 0.42 V a side only,
+       while fs_hot asks +/- 0.473 V.
+     - risk (nonlinearity at fs_hot)
+     - none in the blocks' rows; the whole path is judged at fs_hot
+     - transfer bench at fs_hot (rows inl_low, inl_high, sens_low,
+       sens_high); shbuf_loop and sh_check at fs_hot give the buffer's loop
+       gain at VCM +/- 0.5 V (design note 14)
+   * - 40
+     - Inputs between full scale and the overload threshold are converted
+       with VALID high and may be compressed.
+     - risk beyond full scale
+     - the unflagged band is measured and stated per corner
+     - README section 1 and design note 15 (band table)
+   * - 41
+     - After a decision at 18.5, az could close while re is still closed,
+       tying vo to VCM against the VCM buffer.
+     - none as built
+     - recover closes az at 20.0 after a strobe decision, half a tick after
+       re opens at 19.5
+     - tb/seq_tb.sv (non-overlap of az and re in every period, overloaded
+       or not)
+   * - 42
+     - A shock that starts at the last watched half tick leaves its period's
+       sample right, and at 1.8 V a real sensor that moves while PM is at
+       VEXC moves no charge, so a capacitance step cannot exercise the watch
+       at tt.
+     - test gap
+     - the bench sensor moves VEXC dC/2 a side whenever dC moves, about ten
+       times a real sensor's charge at 1.62 V, so the shock bench is a harder
+       case than the sensor and exercises the watch at every corner
+     - shock bench at every corner (benches/shock.sp says so)
+   * - 43
+     - Reset asserted in mid-period changes the hold switches and the flags
+       at once, without non-overlap.
+     - cosmetic
+     - none: VALID and OVER are cleared asynchronously with every switch,
+       so no half-tracked sample is flagged
+     - tb/seq_tb.sv (reset in the level shift and a reset pulse shorter
+       than half a tick)
+   * - 44
+     - The split CMFB capacitor starts at a fixed fraction of VDD, which
+       differs from the working point at the two supply ends.
+     - risk (start-up)
+     - none needed: the first sample phase ends within 11 mV of VCM at every
+       corner after a 6 us reset
+     - startup bench at every corner (row startup_sense_cm)
+   * - 45
+     - The buffers' offset now reaches the output, estimated at about
+       3.4 mV sigma differential with the current sources.
+     - risk (offset)
+     - none: the row is met
+     - offset bench at every corner, 30 mismatch samples (row offset)
+   * - 46
+     - The tracking C_H loads vo in the estimate, which lengthens its time
+       constant at 6 pF.
+     - none as built
+     - none
+     - parasitic bench (row parasitic)
+   * - 47
+     - The plan's timing and port tables and its +/-0.4 V swing describe the
+       single-pair hold.
+     - cosmetic
+     - the datasheet's phase table and port table give the ping-pong hold
+     - doc/datasheet.rst section 5
+   * - 48
+     - Decisions at every half tick with either pair holding, back-to-back
+       overloads and an overload in the first period after reset keep OVER
+       and VALID consistent only if every hold switch and the pair pointer
+       come from one registered state.
+     - none as built
+     - none: holder and every hold switch are registers of seq.sv
+     - tb/seq_tb.sv (overloads with A and with B holding, a decision at every
+       watched half tick, a reset with the lines high)
+   * - 49
+     - The model must carry the hold's timing, the memory of the previous
+       sample, the watch on vo and vout and the flags per slot to agree with
+       the transistors for any input sequence; it reads dC as one value a
+       conversion, while a real sensor weights dC at 4.0 and at 30.5.
+     - risk (model)
+     - the model carries the ping-pong hold, hold_memory, the watch and the
+       early sample phase; the weighting of a moving dC is not modelled
+     - tb/logic_tb.sv (row logic_bench); model bench (row model_agree,
+       static); a sample-by-sample comparison on a moving input is not run
