@@ -31,7 +31,7 @@ xsen  PM S1 S2 DC sensor cpar=2p
 * Run
 * ------------------------------------------------------------------------------
 
-* Conversion k is held from tick 1.5 of period k+1, with VALID or OVER, and
+* Conversion k is held from tick 2.5 of period k+1, with VALID or OVER, and
 * read at tick 29.5 there. The end of its level shift is tick 30.5 of period
 * k, where the tracking pair's top plate opens.
 .csparam t_zero={t0}

@@ -991,3 +991,93 @@ tests/cases/model_typical.params named commit d02f152 as its source, whose
 model.params was not on disk. It is now a copy of the run above, labelled
 with it, and a test compares it, to its printed digits, with the newest
 model.params at tt under build/signoff.
+
+17. Flags and shocks over the whole range
+=========================================
+
+The figures of this section come from ``signoff sim`` runs of the benches
+named and of scratch copies of their decks, on the extraction of the drawn
+core with every other cell as its schematic, at the corner named.
+
+17.1 VALID raised before the output settled
+-------------------------------------------
+
+VALID rose at tick 0.5, one tick after the pairs change roles at 31.5. After
+a full-scale reversal the buffer had not settled there: the transfer bench at
+tt on commit 6b5cfd7 read OUT 5.1 mV (differential) from its settled value
+where VALID rose. With VALID moved to 1.0, the square bench at fs_hot printed
+settle_mv = 2.04 (OUT where VALID rises against tick 29.5 of the same slot),
+and with VALID at 1.5 it printed 0.11 there, but the run of .ci/run on
+commit 083f6b8 gave 0.96 at tt, 1.11 at ss_hot and 19.6 mV at ss_cold. A
+scratch copy of that ss_cold deck read OUT 15, 2.5, 0.43 and 0.07 mV short
+of its tick-29.5 value at 1.5, 2.0, 2.5 and 3.0, so the top-plate
+capacitors of note 14, which halve the buffer's feedback factor, set a time
+constant near 90 ns there. VALID and OVER now rise at 2.5 and fall at 30.5,
+high for 28 of the 32 ticks (87.5% of the period), and the flag that waits
+for the first period after the release is set at 3.0. The square bench with VALID at 2.5
+(``signoff sim signoff/romer.toml square`` at each corner, on the work tree
+of the commit that moved VALID) gave the figures below.
+
+.. table:: Square bench with VALID at 2.5
+
+   ========= ============= ============ ===========
+   Corner    square_pct    vo_end_mv    settle_mv
+   ========= ============= ============ ===========
+   tt        +0.0023       7.35         0.0059
+   ss_cold   -0.0105       6.81         0.668
+   ss_hot    -0.0038       6.43         0.0115
+   ff_hot    +0.0151       9.68         0.0002
+   fs_hot    -0.0441       54.60        0.0546
+   ========= ============= ============ ===========
+
+17.2 Shock past the rail at fs_hot
+----------------------------------
+
+The shock bench ramps dC from 20 fF at the strobe at 27 fF/us. At fs_hot the
+first decision of the watch, at 21.5, comes after vout has passed VDD
+(shock_rails -16.5 mV with the final hold, -21.5 mV before it). Between re
+opening at 19.5 and ls closing at 20.0 nothing judges vout, and when ls
+closes vout first moves by about its estimate swing again, because vo still
+sits at its estimate while C_CLS already adds its charge, and only then
+returns as vo falls to VCM. Three changes of the watch were run at fs_hot.
+
+.. table:: Attempts on the shock's rail margin at fs_hot
+
+   ================================================  ============  ===============
+   Watch                                             shock_rails   overload_flags
+   ================================================  ============  ===============
+   both comparators decided from 20.5 (3a0d597)      +43.8 mV      5
+   OVLV alone at 20.5, both from 21.5 (scratch)      +48.4 mV      5
+   OVL alone at 20.5, both from 21.5 (scratch)       -16.5 mV      0
+   ================================================  ============  ===============
+
+A decision on vout at 20.5 flags every full-scale conversion at fs_hot,
+because the step of the level shift takes vout past the threshold, which
+sits only 42 mV above the full-scale estimate at 1.62 V. vo carries only the
+change of the input since the estimate, so a decision on vo at 20.5 sees
+the ramp too late. The row stays on the pending list with its best figure.
+The bench sensor moves VEXC dC/2 a side whenever dC moves. A capacitor whose
+plates sit at VEXC and VCM moves (VEXC - VCM) dC/2, a tenth of that at
+1.62 V and none at 1.8 V, so the bench is a much harder case than the
+sensor.
+
+17.3 Offset after the hold's hand-over repair
+---------------------------------------------
+
+The offset bench (30 mismatch samples at tt) gave 18.2 mV as mean plus
+3 sigma (sigma 5.57 mV) on commit 6b5cfd7, with the buffers' offset reaching
+the output through the ping-pong hold, and 28.4 mV in the run of .ci/run on
+commit 083f6b8, against the limit of 20 mV. Between the two commits the
+signal path gained the top-plate capacitors and the VCM gate of the hold
+(note 14), the OTA's split CMFB capacitor (note 15.4) and the flags' later
+timing. The larger spread has not been located among them, and the row is
+on the pending list with its figure.
+
+17.4 Runs not completed
+-----------------------
+
+The crossings at sf and fs (benches/crossings.toml) were started once with
+``make crossings`` alongside the run of .ci/run and stopped: each transfer
+run there took more than the 30 minutes that signoff allows a run, and no
+crossing figure of the final hold was recorded. The unflagged band of note
+15.5 was measured before the hold's hand-over repair and was not run again.

@@ -514,11 +514,11 @@ schematic).
        reversal, and a scratch copy of the square bench at fs_hot showed
        1.5 mV at tick 1.0 and 0.003 mV at 1.5.
      - wrong sample flagged valid
-     - VALID and OVER rise at 1.5 (design note 17.1)
+     - VALID and OVER rise at 2.5 (design note 17.1)
      - square bench at every corner (row square_settle, OUT where VALID
        rises against tick 29.5 after each reversal; 2.04 mV at fs_hot with
-       VALID at 1.0, 0.11 mV at 1.5); tb/seq_tb.sv and tb/logic_tb.sv check
-       VALID and OVER from 1.5
+       VALID at 1.0, 19.6 mV at ss_cold with VALID at 1.5);
+       tb/seq_tb.sv and tb/logic_tb.sv check VALID and OVER from 2.5
    * - 38
      - The released pair's top plate floats while its bottom plate follows
        OUT through the reversal, so it is driven past a rail at fs_hot and
@@ -578,9 +578,12 @@ schematic).
    * - 45
      - The buffers' offset now reaches the output, estimated at about
        3.4 mV sigma differential with the current sources.
-     - risk (offset)
-     - none: the row is met
-     - offset bench at every corner, 30 mismatch samples (row offset)
+     - row missed (offset)
+     - not yet found: 28.4 mV at tt in the run of .ci/run on commit
+       083f6b8, against 18.2 mV before the hold's hand-over repair (design
+       note 17.3)
+     - offset bench at tt, 30 mismatch samples (row offset, on the pending
+       list)
    * - 46
      - The tracking C_H loads vo in the estimate, which lengthens its time
        constant at 6 pF.

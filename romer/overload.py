@@ -21,21 +21,21 @@ OUTPUT_FULL_SCALE = S.FULL_SCALE
 COLUMNS = ("valid", "over", "vod", "dc", "range", "voutp", "voutn", "vop", "von")
 SHOCK_COLUMNS = COLUMNS + ("ls",)
 
-# A conversion's flags, VALID or OVER, rise at tick 1.5 of the next period and
+# A conversion's flags, VALID or OVER, rise at tick 2.5 of the next period and
 # fall at 30.5. Its excitation runs from tick 5.5 to 31.5 and the hold changes
 # pairs at 31.5, so the held value is read at tick 29.5 of the slot. dC moves
 # at tick 2, inside the sample phase, and must then be still to the hold
 # unless the bench is a shock.
 SLOT_CHECK = 10.0 * TICK
-SAMPLE_DELAY = 28.0 * TICK
-CONVERSION_START = 31.0 * TICK
-CONVERSION_END = 2.0 * TICK
-CONVERSION_LENGTH = 33.5 * TICK
+SAMPLE_DELAY = 27.0 * TICK
+CONVERSION_START = 32.0 * TICK
+CONVERSION_END = 3.0 * TICK
+CONVERSION_LENGTH = 34.5 * TICK
 
 # The level shift ends where the tracking pair leaves vout, at tick 31.0, and
 # ls opens half a tick later unless a decision opened it earlier
-TRACK_END = 2.5 * TICK
-LS_END = 2.0 * TICK
+TRACK_END = 3.5 * TICK
+LS_END = 3.0 * TICK
 STROBE = 18.5
 
 # Inputs between full scale and this multiple of it may be flagged either

@@ -12,17 +12,17 @@ FULL_SCALE = 0.8
 RANGE_FS = {0: 25e-15, 1: 100e-15}
 RANGE_UNITS = {0: 1, 1: 4}
 
-# VALID rises at tick 1.5 and falls at 30.5 of the period after the
+# VALID rises at tick 2.5 and falls at 30.5 of the period after the
 # conversion it holds. That conversion's excitation rises at tick 5.5 and its
 # sample is taken when the tracking pair's tre opens at 30.5, so dC must be
 # still from 5.5 to 31.5. The held value is read one tick before VALID falls.
 # RANGE is taken at tick 0.5 through two flops, so it must be still from tick
 # -4 to tick 1.5 of the conversion.
-SAMPLE_DELAY = 28.0 * TICK
-CONVERSION_START = 28.0 * TICK
-CONVERSION_END = 2.0 * TICK
-RANGE_SETUP = 37.5 * TICK
-RANGE_HOLD = 32.0 * TICK
+SAMPLE_DELAY = 27.0 * TICK
+CONVERSION_START = 29.0 * TICK
+CONVERSION_END = 3.0 * TICK
+RANGE_SETUP = 38.5 * TICK
+RANGE_HOLD = 33.0 * TICK
 
 
 class SampleError(RuntimeError):

@@ -173,7 +173,7 @@ module seq (
 
       // The first period after release samples the held reset level, so VALID
       // waits for the period after it
-      if (tick_next == 5'd2) primed <= 1'b1;
+      if (tick_next == 5'd3) primed <= 1'b1;
     end
 
   // ------------------------------------------------------------------------------
@@ -213,12 +213,12 @@ module seq (
         else         tre_b <= 1'b0;
       end
 
-      // The buffers settle from the hand-over at 31.5 for two ticks at the
-      // lowest supply, so the flags rise at 1.5
-      if      (tick == 5'd1)  valid <= primed & !over_held;
+      // The buffers settle from the hand-over at 31.5 for three ticks at
+      // ss_cold, so the flags rise at 2.5
+      if      (tick == 5'd2)  valid <= primed & !over_held;
       else if (tick == 5'd30) valid <= 1'b0;
 
-      if      (tick == 5'd1)  over <= primed & over_held;
+      if      (tick == 5'd2)  over <= primed & over_held;
       else if (tick == 5'd30) over <= 1'b0;
 
       // Either comparator's latch follows it while st is high

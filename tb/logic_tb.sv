@@ -191,7 +191,7 @@ module logic_tb;
   int over_samples  = 0;
   int reset_checks  = 0;
 
-  // VALID and OVER from tick 1.5 to 30.5 of period k name the conversion of
+  // VALID and OVER from tick 2.5 to 30.5 of period k name the conversion of
   // period k - 1, once a whole period has run since the release
   task automatic check_levels(int half);
     int   k;
@@ -199,7 +199,7 @@ module logic_tb;
     real  vod;
 
     k      = position >= 0 ? position / 32 : -1;
-    window = k >= 1 && half >= 3 && half < 61;
+    window = k >= 1 && half >= 5 && half < 61;
     valid_expected = window ? !overloaded[k - 1] : 1'b0;
     over_expected  = window ? overloaded[k - 1] : 1'b0;
     vod = outp - outn;
@@ -216,7 +216,7 @@ module logic_tb;
     if (rst_n !== 1'b1) reset_checks++;
 
     // OUT at the rise, the middle and the end of the window
-    if (window && (half == 3 || half == 30 || half == 60)) begin
+    if (window && (half == 5 || half == 30 || half == 60)) begin
       if (valid_expected) valid_samples++;
       else over_samples++;
       if (magnitude(vod - expected_out[k - 1]) > TOLERANCE)

@@ -249,8 +249,8 @@ module seq_tb;
       X:     return (h >= 11 && !(current && h >= recover + 1)) || (h < 2 && !earlier);
       LS:    return h >= 40 && h < 63 && !(current && h >= decided);
       ST:    return h == 36 || (h >= 42 && h < 62);
-      VALID: return k >= 1 && h >= 3 && h < 61 && !overloaded(k - 1);
-      OVER:  return k >= 1 && h >= 3 && h < 61 && overloaded(k - 1);
+      VALID: return k >= 1 && h >= 5 && h < 61 && !overloaded(k - 1);
+      OVER:  return k >= 1 && h >= 5 && h < 61 && overloaded(k - 1);
       default: return 1'bx;
     endcase
   endfunction
@@ -444,7 +444,7 @@ module seq_tb;
 
   task automatic check_sample();
     int shown, wanted;
-    if (!rst_n || position < 0 || half < 3 || half >= 61 || !(valid || over)) return;
+    if (!rst_n || position < 0 || half < 5 || half >= 61 || !(valid || over)) return;
     if (hde_a === hde_b) begin
       fail($sformatf("hde_a is %b and hde_b %b with VALID or OVER high", hde_a, hde_b));
       return;

@@ -45,7 +45,7 @@ def conversion_table(schedule, flags=None, gains=None, step=20e-9, wrong_after=N
     ls = np.zeros_like(time)
     for k, value in enumerate(schedule):
         dc[(period == k) & (phase >= 2) | (period == k + 1) & (phase < 2)] = value
-        slot = (period == k + 1) & (phase >= 1.5) & (phase < 30.5)
+        slot = (period == k + 1) & (phase >= 2.5) & (phase < 30.5)
         if flags[k] in ("valid", "both"):
             valid[slot] = VDD
         if flags[k] in ("over", "both"):
@@ -365,7 +365,7 @@ def shock_table(decisions=(26.0, 23.5), peak=100.0):
         rising = (period == k) & (phase >= 18.5)
         table["dc"][rising] = sign * np.minimum(20 + (phase[rising] - 18.5) * (peak - 20) / 9.5, peak)
         table["dc"][(period == k + 1) & (phase < 2)] = sign * peak
-        table["over"][(period == k + 1) & (phase >= 1.5) & (phase < 30.5)] = VDD
+        table["over"][(period == k + 1) & (phase >= 2.5) & (phase < 30.5)] = VDD
         table["valid"][period == k + 1] = 0
         held = (period == k) & (phase >= 31.5) | (period == k + 1) & (phase < 31.5)
         table["vod"][held] = VEXC * SHOCK[k - 1] * 1e-15 / CF
@@ -420,7 +420,7 @@ def test_shock_taken_into_the_hold_counts():
     # conversion 1 let through as a valid 1.6 V sample
     table["vod"][(period == 1) & (phase >= 31.5) | (period == 2) & (phase < 31.5)] = 1.6
     table["over"][period == 2] = 0
-    table["valid"][(period == 2) & (phase >= 1.5) & (phase < 30.5)] = VDD
+    table["valid"][(period == 2) & (phase >= 2.5) & (phase < 30.5)] = VDD
     held = O.conversions(table, VDD, moving=True)
     assert O.flag_errors(held) == 1
 
@@ -431,7 +431,7 @@ def test_shock_run_from_files(tmp_path, monkeypatch, capsys):
     assert O.main(["shock", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "flag_errors = 0" in printed
-    assert "lead_ticks = 4.9" in printed
+    assert "lead_ticks = 5.0" in printed
     assert "rail_margin_mv = 500" in printed
     write_run(tmp_path, shock_table())
     assert O.main(["shock", "--folder", str(tmp_path)]) == 1
