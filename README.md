@@ -4,7 +4,7 @@ README.md  romer-sense capacitance-to-voltage readout
 
 # romer-sense
 
-romer-sense is a switched-capacitor capacitance-to-voltage readout for a differential MEMS accelerometer, built on SKY130 from 1.8 V devices. It converts ΔC = C1 − C2 into a differential output of ±0.8 V at a full scale of ±25 fF or ±100 fF, sampling at 100 kHz from a 3.2 MHz master clock. A fully differential folded-cascode charge amplifier uses correlated level shifting: the sample phase stores the OTA's offset and flicker noise on the feedback capacitor, the estimate phase charges C_CLS, and the level shift puts C_CLS in series with the output so the finite-gain error falls to about its square. A window comparator ends the estimate of an overloaded conversion, so the output stays inside the rails through a shock and the sample is flagged. A flip-around sample-and-hold holds each result, a beta-multiplier reference biases the channel, and one SystemVerilog sequencer makes every phase. The charge-transfer core is drawn, and every bench of the channel simulates its extraction.
+romer-sense is a switched-capacitor capacitance-to-voltage readout for a differential MEMS accelerometer, built on SKY130 from 1.8 V devices. It converts ΔC = C1 − C2 into a differential output of ±0.8 V at a full scale of ±25 fF or ±100 fF, sampling at 100 kHz from a 3.2 MHz master clock. A fully differential folded-cascode charge amplifier uses correlated level shifting: the sample phase stores the OTA's offset and flicker noise on the feedback capacitor, the estimate phase charges C_CLS, and the level shift puts C_CLS in series with the output so the finite-gain error falls to about its square. Two window comparators, on the OTA outputs and on vout, judge the estimate and then watch the level shift, so an overloaded conversion ends early, the output keeps the last normal sample and the slot is flagged. A ping-pong sample-and-hold holds each result on one of two pairs of capacitors while the other pair follows the next conversion, a beta-multiplier reference biases the channel, and one SystemVerilog sequencer makes every phase. The charge-transfer core is drawn, and every bench of the channel simulates its extraction.
 
 ```
  VEXC ──┬──────────────────────────────────────────────┐
@@ -24,47 +24,70 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 ## 1. Results
 
-Every figure below comes from the run of CI in a clean clone on commit 5fb5835 (`.ci/run` with an empty HOME), which took 19 min 4 s of wall time on 8 cores and ended SIGNOFF PASS for both `signoff/ctcore.toml` and `signoff/romer.toml`. A second run on commit 054dc6a, after the datasheet's generator was mended, took 16 min 30 s, ended SIGNOFF PASS for both, and gave every figure of spec/values.csv unchanged. The four planted faults were caught in that run: the start-up device tied off by the startup row, the swapped range driver by model_agree (+301.5 to +301.9%), the overloaded period that still tracks by logic_bench (9 failures), and the Cf unit moved to the other side by LVS of the core. Each row gives the worst figure over the four corners (tt 1.8 V 27 C, ss 1.62 V -40 C and 105 C with high R and C, ff 1.98 V 105 C with low R and C). The view is the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic, except where the row says schematic, gates, RTL or model. signoff words every row of the models configuration as met "on the schematic", though the decks of that run hold the core's extraction; the view column gives what was simulated. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum from the same run, and the long sweeps of `make long`.
+The figures below come from one run of `.ci/run` in a clean clone of commit 083f6b8 with an empty HOME, on 8 cores. It took 77 min 25 s of wall time, which is over the 30 minutes that CI may take (from its 33rd minute to its 75th, transfer runs of `make crossings` shared the machine at low priority), and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF FAIL for `signoff/romer.toml`. In that run the simulations of the rows took 3467 s and the planted faults 1083 s, and all four faults were caught. Every row runs at five corners: tt 1.8 V 27 C, ss 1.62 V at -40 C and 105 C with R and C high, ff 1.98 V 105 C with R and C low, and fs 1.62 V 105 C with R and C low (fs_hot). The channel benches simulate the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic; the OTA and comparator rows are schematic, the sequencer rows RTL or gates, and model_agree is the model against the same extracted channel. signoff words every row of this configuration as met "on the schematic" whatever the decks simulate. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure | Corner | View | Status |
+After that run, VALID and OVER were moved from tick 1.5 to 2.5 (commit 7e6c83d), because the output had not settled at 1.5 at ss_cold, and the square bench alone was run again at the five corners. The row square_settle gives those runs. No other bench was run again on 7e6c83d, so the other figures are of VALID at 1.5; the benches read every held sample at tick 29.5 of its slot, so the flags' edge does not move them. The datasheet's generated tables could not be made from the run of 083f6b8, because its report holds one row (shock_rails) as a configuration error, so doc/datasheet.rst still gives the tables of the earlier run that it names.
+
+Three rows are missed and stand on `signoff/pending`: the offset (28.4 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, cause not yet located), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The channel is therefore not signed off.
+
+| Row | Limit | Worst figure | Where | At fs_hot | Status in the run |
 |---|---|---|---|---|---|
-| Whole channel, slope error of both ranges (function_typ, function) | ±3% | −0.74% | ff_hot | core extracted | met |
-| Sensitivity error, low range (sens_low) | ±3% | −0.58% | ff_hot | core extracted | met |
-| Sensitivity error, high range (sens_high) | ±3% | −0.55% | ff_hot | core extracted | met |
-| Charge transfer through the core alone, both ranges (core_sens) | ±3% | −0.99% | ss_cold | core extracted | met |
-| Nonlinearity, low range (inl_low) | 0.5% FS | 0.13% FS | ss_cold | core extracted | met |
-| Nonlinearity, high range (inl_high) | 0.5% FS | 0.06% FS | ff_hot | core extracted | met |
-| Input-referred noise at 500 Hz, estimate (noise) | 1.5 aF/√Hz | 1.385 aF/√Hz | ss_hot | core extracted | met |
-| Input-referred noise, stretch (noise_stretch) | 1.0 aF/√Hz | 1.385 aF/√Hz | ss_hot | core extracted | missed, gates nothing |
-| Sensitivity shift, 2 to 6 pF (parasitic) | ±1% | −0.31% | ff_hot | core extracted | met |
-| Offset, mean plus and minus 3σ of 30 mismatch samples (offset) | ±20 mV | 13.08 mV | tt | core extracted | met |
-| Output offset per mV of input offset at one OTA input (storage) | ±0.6 mV/mV | 0.36 mV/mV | ff_hot | core extracted | met |
-| Error of the eighth sample after RANGE toggles (range_toggle) | 0.5% FS | 0.37% FS | ff_hot | core extracted | met |
-| Low-range over high-range output at 20 fF (range_step) | 3.96 to 4.04 | 3.9987 | tt | core extracted | met |
-| vout inside the rails through 100 fF in the low range (range_rails) | 0 mV | 35.8 mV | ss_cold | core extracted | met |
-| vo and vout inside the rails through ±100 fF overloads (overload_rails) | 0 mV | 21.2 mV | ss_cold | core extracted | met |
-| First sample after an overload (overload_recovery) | ±3% | −0.93% | ff_hot | core extracted | met |
-| Wrongly flagged samples through overloads (overload_flags) | 0 | 0 | every corner | core extracted | met |
-| Supply current with the sequencer as kit cells (supply) | 500 µA | 375.5 µA | tt | core extracted, sequencer as gates | met |
-| Differential phase margin, worst phase and parasitic (stab_ca) | 45° | 49.1° | ss_cold | core extracted | met |
-| Common-mode phase margin, worst phase (stab_cm) | 45° | 58.5° | ss_cold | core extracted | met |
-| Buffer phase margin, track and hold (stab_sh) | 45° | 78.5° | ff_hot | core extracted | met |
-| Gain-boost loops of the OTA (stab_boost) | 45° | 76.6° | ff_hot | core extracted | met |
-| VCM buffer loop (stab_vcm) | 45° | 91.7° | ff_hot | core extracted | met |
-| Reference settling after fast and slow supply ramps (startup) | 20 µs | 1.18 µs | ss_hot | core extracted | met |
-| Final reference current of both ramps (startup_iref) | 4 to 24 µA | 8.34 to 16.48 µA | ss_cold, ff_hot | core extracted | met |
-| Final currents of the two ramps apart (startup_agree) | 1% | 0.0006% | ff_hot | core extracted | met |
-| OTA gain at VCM, at VCM ± 0.42 V, and averaged (ota_gain_mid, ota_gain_ends, ota_gain_average) | 74, 55, 70 dB | 79.8, 66.6, 77.2 dB | ss_cold, ss_hot, ss_hot | schematic | met |
-| Overload threshold above the full-scale estimate (ovd_fs_margin, ovd_fs_margin_low_supply) | 30 mV | 157 mV; 42.4 mV at 1.62 V | ff_hot | schematic | met |
-| Overload comparator trip error, offset, latch and kickback (ovd_trip_error, ovd_offset_pos, ovd_offset_neg, ovd_latch, ovd_kick) | ±10 mV, ±30 mV, 0, 1 mV | 0.13 mV, 12.1 mV, 0, 0.004 mV | ff_hot, tt | schematic | met |
-| Sequencer: self-checking testbench, unknown outputs after reset (sequence_bench, logic_reset) | 0 | 0 | | RTL | met |
-| Sequencer: routing violations, setup and hold slack at slow and fast corners with a 5% derate (flow_route, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 9.38 ns, 0.085 ns | | gates, routed | met |
-| Area of the drawn core (area, stretch) | reported | 13,453 µm² | | layout | reported |
-| Model's low-range sensitivity against the transistors, parameters from block runs at the same corner (model_agree) | ±2% | +0.52% | ff_hot | model against core extracted | met |
-| SNDR of the model alone, 500 Hz 20 fF tone, low range, 0 to 50 kHz (model_sndr, stretch) | reported | 33.2 dB | ss_hot | model | reported |
-| Self-checking testbench of the sequencer driving the model (logic_bench) | 0 | 0 | | RTL and model at tt parameters | met |
+| Slope error of the whole channel, both ranges (`function_typ`) | -3 to 3 % | -0.50376 % | tt | -- | met |
+| Slope error of the whole channel, both ranges (`function`) | -3 to 3 % | -0.74169 % | fs_hot | -0.74169 | met |
+| Sensitivity error, low range (`sens_low`) | -3 to 3 % | -0.66748 % | fs_hot | -0.66748 | met |
+| Sensitivity error, high range (`sens_high`) | -3 to 3 % | -0.61981 % | fs_hot | -0.61981 | met |
+| Nonlinearity, low range, 11 points (`inl_low`) | <= 0.5 % FS | 0.079961 % FS | fs_hot | 0.079961 | met |
+| Nonlinearity, high range, 11 points (`inl_high`) | <= 0.5 % FS | 0.048136 % FS | fs_hot | 0.048136 | met |
+| Input-referred noise at 500 Hz, estimate (`noise`) | <= 1.5 aF/rtHz | 1.369 aF/rtHz | ss_hot | 1.337 | met |
+| Input-referred noise at 500 Hz, estimate (`noise_stretch`) | <= 1 (stretch) aF/rtHz | 1.369 aF/rtHz | ss_hot | 1.337 | reported |
+| Sensitivity shift, 2 to 6 pF (`parasitic`) | -1 to 1 % | -0.22355 % | fs_hot | -0.22355 | met |
+| Differential output offset at dC = 0 (`offset`) | -20 to 20 mV | 28.397 mV | tt | -- | missed, pending |
+| Error of the 8th sample after RANGE toggles (`range_toggle`) | <= 0.5 % FS | 0.44696 % FS | fs_hot | 0.44696 | met |
+| Supply current with the sequencer (`supply`) | <= 500 uA | 381.02 uA | tt | -- | met |
+| Phase margin, charge amplifier (`stab_ca`) | >= 45 deg | 49.082 deg | ss_cold | 51.459 | met |
+| Phase margin, common-mode loop (`stab_cm`) | >= 45 deg | 50.262 deg | ss_cold | 69.357 | met |
+| Phase margin, sample-and-hold buffers (`stab_sh`) | >= 45 deg | 83.477 deg | fs_hot | 83.477 | met |
+| Reference settling after the supply ramp (`startup`) | <= 20 us | 1.8015 us | ss_cold | 0.94157 | met |
+| Model sensitivity against the transistors (`model_agree`) | -2 to 2 % | 0.5636 % | ff_hot | 0.4499 | met |
+| Model SNDR, 500 Hz 20 fF tone (`model_sndr`) | reported dB | 36.69 dB | ss_cold | 33.49 | reported |
+| Area of the drawn core (`area`) | reported um2 | 13453 um2 | the bounding box of ctcore | -- | reported |
+| Logic bench failures around the model (`logic_bench`) | <= 0  | 0 | tt | -- | met |
+| Unknown outputs after reset (`logic_reset`) | <= 0  | 0 | tt | -- | met |
+| Sequencer routing violations (`flow_route`) | <= 0  | 0 | tt | -- | met |
+| Sequencer setup slack, 5% derate (`flow_setup`) | >= 0 ns | 9.388 ns | tt | -- | met |
+| Sequencer hold slack, 5% derate (`flow_hold`) | >= 0 ns | 0.086 ns | tt | -- | met |
+| OTA gain at VCM (`ota_gain_mid`) | >= 74 dB | 79.805 dB | ss_cold | 80.166 | met |
+| OTA gain at VCM +/- 0.42 V (`ota_gain_ends`) | >= 55 dB | 59.301 dB | fs_hot | 59.301 | met |
+| OTA gain, average over the swing (`ota_gain_average`) | >= 70 dB | 72.481 dB | fs_hot | 72.481 | met |
+| vout from the rails, 100 fF in the low range (`range_rails`) | >= 0 mV | 29.08 mV | ss_cold | 98.225 | met |
+| Reference current (`startup_iref`) | 4 to 24 uA | 8.3414 uA | ss_cold | 16.958 | met |
+| Reference currents of two ramps apart (`startup_agree`) | <= 1 % | 2.446e-6 % | ff_hot | 6.4278e-7 | met |
+| Sense-node common mode after a short reset (`startup_sense_cm`) | -50 to 50 mV | -11.027 mV | ff_hot | -7.4297 | met |
+| Low over high range output at 20 fF (`range_step`) | 3.96 to 4.04  | 3.9985 | fs_hot | 3.9985 | met |
+| Phase margin, gain-boost loops (`stab_boost`) | >= 45 deg | 75.487 deg | fs_hot | 75.487 | met |
+| Phase margin, VCM buffer (`stab_vcm`) | >= 45 deg | 90.527 deg | ff_hot | 90.922 | met |
+| Sequencer testbench failures (`sequence_bench`) | <= 0  | 0 | tt | -- | met |
+| Output offset per mV of OTA input offset (`storage`) | -0.6 to 0.6 mV/mV | 0.34631 mV/mV | ff_hot | 0.14898 | met |
+| Overload threshold above full scale (`ovd_fs_margin`) | >= 30 mV | 42.462 mV | fs_hot | 42.462 | met |
+| Overload threshold above full scale (`ovd_fs_margin_low_supply`) | >= 30 mV | 42.431 mV | ff_hot vdd=1.62 | -- | met |
+| Overload comparator trip error (`ovd_trip_error`) | -10 to 10 mV | -0.13167 mV | ss_cold | 0.11247 | met |
+| Overload comparator offset, OP side (`ovd_offset_pos`) | -30 to 30 mV | -12.069 mV | tt | -- | met |
+| Overload comparator offset, ON side (`ovd_offset_neg`) | -30 to 30 mV | 11.556 mV | tt | -- | met |
+| Overload latch errors (`ovd_latch`) | <= 0  | 0 | tt | 0 | met |
+| Overload strobe kickback (`ovd_kick`) | <= 1 mV | 0.004 mV | tt | 0.002 | met |
+| vo and vout from the rails, 100 fF overloads (`overload_rails`) | >= 0 mV | 29.039 mV | ss_cold | 98.197 | met |
+| Error of the first sample after an overload (`overload_recovery`) | -3 to 3 % | -0.86337 % | fs_hot | -0.86337 | met |
+| Wrongly flagged samples through overloads (`overload_flags`) | <= 0  | 0 | tt | 0 | met |
+| Wrongly flagged samples through shocks (`shock`) | <= 0  | 0 | tt | 0 | met |
+| vo and vout from the rails through shocks (`shock_rails`) | >= 0 mV | -16.478 mV | fs_hot | -16.478 | missed, pending; the run read the row's attempt list as file names (configuration error, since removed) |
+| Decision on a shock before the track ends (`shock_lead`) | >= 0 ticks | 3.4994 ticks | ss_hot | 7.5005 | met |
+| Slope, alternating against repeated input (`square`) | -0.05 to 0.05 % | -0.043274 % | fs_hot | -0.043274 | met |
+| vo at the end of the level shift (`square_vo`) | <= 60 mV | 54.605 mV | fs_hot | 54.605 | met |
+| Output settling where VALID rises (`square_settle`) | <= 0.8 mV | 0.668 mV | ss_cold | 0.0546 | met with VALID at 2.5 (square bench on commit 7e6c83d); 19.6 mV at ss_cold in the run below, with VALID at 1.5 |
 
-The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen. Its extraction holds 1,005 fF of wiring capacitance (the pex check of the same run). The list of everything not met is `signoff/pending`, which holds the stretch noise row alone. In that run the simulations of the rows took 814 s and the planted faults 279 s. In the CI run of commit 5066875 the transfer bench at tt, 235 µs with the extracted core, took 2 min 14 s of wall time, about 6 s a period, and the model bench took 2 min 17 s of wall time at ss_hot (`signoff sim signoff/romer.toml model --corner ss_hot`, on the work tree that became commit 9392044).
+The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen, in the same run.
+
+The output is valid from tick 2.5 to 30.5 of each 32-tick period, 87.5% of it. An input beyond full scale is flagged by OVER once its estimate, or vout or vo in the level shift, passes the comparator's threshold at 9/11 of VDD. The band between full scale and that threshold was measured per corner before the hold's hand-over repair (design note 15.5) and not since: at tt, ss_cold and ss_hot up to 36 fF was converted without a flag, at ff_hot 34 fF, and at fs_hot the band lies between 25 and 28 fF. Through overloaded periods the holding pair keeps the last normal sample; it moved by less than 2 uV a period over three periods at fs_hot (design note 14.5).
 
 The layout of the core is shown below (`make layout-png`, from the drawn GDS): the Cf banks and their dummy ring at the top, the switch rows in the middle, and the C_CLS arrays at the bottom.
 
@@ -116,10 +139,10 @@ The ports of the top cell `romer` are listed below.
 | PM | output | proof-mass drive, VSS in the sample phase and VEXC otherwise |
 | S1, S2 | input | sense nodes, wired straight to the OTA inputs |
 | OUTP, OUTN | output | differential output, OUTP − OUTN = VEXC·ΔC/Cf, valid while VALID is high |
-| VALID | output | high while a settled sample is held |
+| VALID | output | high while a settled sample is held, from tick 2.5 to 30.5 of the period after its conversion |
 | OVER | output | high, with VALID's timing, for the slot of an overloaded conversion; OUTP − OUTN then repeats the last normal sample |
 
-An input beyond full scale is flagged by OVER once its estimate passes the comparator's threshold, 9/11 of VDD. Inputs from full scale up to about 1.5 times it at ss, 1.4 at tt and 1.3 at ff are converted without a flag, and their samples may clip in the sample-and-hold.
+Section 1 gives the band of inputs beyond full scale that is converted without a flag.
 
 ## 5. Layout of the repository
 
