@@ -1070,8 +1070,12 @@ the output through the ping-pong hold, and 28.4 mV in the run of .ci/run on
 commit 083f6b8, against the limit of 20 mV. Between the two commits the
 signal path gained the top-plate capacitors and the VCM gate of the hold
 (note 14), the OTA's split CMFB capacitor (note 15.4) and the flags' later
-timing. The larger spread has not been located among them, and the row is
-on the pending list with its figure.
+timing. Two scratch runs of the offset bench at tt on commit 51adee5, each
+with one cell taken back to commit 6b5cfd7, gave 21.1 mV (sigma 6.39 mV) with
+the old shsw and 29.8 mV with the old ota_fd. Most of the added spread
+therefore comes with the hold's hand-over repair in shsw, whose switches now
+charge the top-plate capacitors at every hand-over. The rest, 18.2 against
+21.1 mV, is not located. The row is on the pending list with its figure.
 
 17.4 Runs not completed
 -----------------------

@@ -28,7 +28,7 @@ The figures below come from one run of `.ci/run` in a clean clone of commit 083f
 
 After that run, VALID and OVER were moved from tick 1.5 to 2.5 (commit 7e6c83d), because the output had not settled at 1.5 at ss_cold, and the square bench alone was run again at the five corners. The row square_settle gives those runs. No other bench was run again on 7e6c83d, so the other figures are of VALID at 1.5; the benches read every held sample at tick 29.5 of its slot, so the flags' edge does not move them. The datasheet's generated tables could not be made from the run of 083f6b8, because its report holds one row (shock_rails) as a configuration error, so doc/datasheet.rst still gives the tables of the earlier run that it names.
 
-Three rows are missed and stand on `signoff/pending`: the offset (28.4 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, cause not yet located), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The channel is therefore not signed off.
+Three rows are missed and stand on `signoff/pending`: the offset (28.4 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, which a run with the older shsw traced most of the rise to), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The channel is therefore not signed off.
 
 | Row | Limit | Worst figure | Where | At fs_hot | Status in the run |
 |---|---|---|---|---|---|
