@@ -205,8 +205,8 @@ def decision_leads(table, held, vdd):
     return leads
 
 
-def figures_from(table, vdd, vexc, cf_unit):
-    held = conversions(table, vdd)
+def figures_from(table, vdd, vexc, cf_unit, moving=False):
+    held = conversions(table, vdd, moving=moving)
     if not any(c.overloaded for c in held):
         raise OverloadError("no overloaded conversion in the run")
     recovery = recovery_errors(held, vexc, cf_unit)
@@ -224,24 +224,11 @@ def figures_from(table, vdd, vexc, cf_unit):
 
 
 def shock_figures_from(table, vdd, vexc, cf_unit):
-    held = conversions(table, vdd, moving=True)
-    if not any(c.overloaded for c in held):
-        raise OverloadError("no overloaded conversion in the run")
-    leads = decision_leads(table, held, vdd)
-    recovery = recovery_errors(held, vexc, cf_unit)
-    kept = kept_shifts(held)
-    return {
-        "rail_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn", "vop", "von")),
-        "vout_margin_mv": 1e3 * rail_margin(table, held, vdd, ("voutp", "voutn")),
-        "vo_margin_mv": 1e3 * rail_margin(table, held, vdd, ("vop", "von")),
-        "flag_errors": flag_errors(held),
-        "lead_ticks": min(lead for lead, _ in leads),
-        "flagged_dc_ff": max(abs(dc) for _, dc in leads),
-        "kept_shift_pct": 100 * S.worst(kept) if kept else 0.0,
-        "first_err_pct": S.worst(recovery),
-        "conversions": len(held),
-        "overloads": sum(c.overloaded for c in held),
-    }
+    figures = figures_from(table, vdd, vexc, cf_unit, moving=True)
+    leads = decision_leads(table, conversions(table, vdd, moving=True), vdd)
+    figures["lead_ticks"] = min(lead for lead, _ in leads)
+    figures["flagged_dc_ff"] = max(abs(dc) for _, dc in leads)
+    return figures
 
 
 def figures(folder, vdd, bench="overload"):
