@@ -14,8 +14,8 @@
 * Supply, excitation and clock
 * ------------------------------------------------------------------------------
 
-.param tramp=2u
-vsup  sups  0   pwl(0 0 {tramp} {vdd})
+.param tramp=2u vstart=0
+vsup  sups  0   pwl(0 {vstart} {tramp} {vdd})
 rsup  sups  VDD 0.5
 csup  VDD   0   1n
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# overload.py  figures of the overload and shock benches
+# overload.py  figures of the overload, shock and reset benches
 # ------------------------------------------------------------------------------
 
 import sys
@@ -20,6 +20,7 @@ RANGE_UNITS = {0: 1, 1: 4}
 OUTPUT_FULL_SCALE = S.FULL_SCALE
 COLUMNS = ("valid", "over", "vod", "dc", "range", "voutp", "voutn", "vop", "von")
 SHOCK_COLUMNS = COLUMNS + ("ls",)
+RESET_COLUMNS = COLUMNS + ("outp", "outn", "ovl", "ovlv")
 
 # A conversion's flags, VALID or OVER, rise at tick 2.5 of the next period and
 # fall at 30.5. Its excitation runs from tick 5.5 to 31.5 and the hold changes
@@ -27,6 +28,7 @@ SHOCK_COLUMNS = COLUMNS + ("ls",)
 # at tick 2, inside the sample phase, and must then be still to the hold
 # unless the bench is a shock.
 SLOT_CHECK = 10.0 * TICK
+FLAG_RISE = 2.5 * TICK
 SAMPLE_DELAY = 27.0 * TICK
 CONVERSION_START = 32.0 * TICK
 CONVERSION_END = 3.0 * TICK
@@ -37,6 +39,11 @@ CONVERSION_LENGTH = 34.5 * TICK
 TRACK_END = 3.5 * TICK
 LS_END = 3.0 * TICK
 STROBE = 18.5
+
+# The reset bench releases the channel with both hold buffers within this of
+# VDD and an overload latch set, read at tick 30.5 before period 0
+RAIL_BAND = 0.1
+STALE_READ = -1.5 * TICK
 
 # Inputs between full scale and this multiple of it may be flagged either
 # way, so the benches hold none there
@@ -89,15 +96,16 @@ def slots(table, vdd):
     return edges[0] + PERIOD * np.arange(max(count, 0))
 
 
-def conversions(table, vdd, moving=False):
+def conversions(table, vdd, moving=False, grid=None):
     """Every conversion read in its slot, with its flags and held value.
 
+    The slots lie on the grid of the first flag edge, or at the times in grid.
     With moving set, dC may move during a conversion, which is then judged
     by its largest magnitude between tick 2.5 and the hold.
     """
     time = table["time"]
     found = []
-    for slot in slots(table, vdd):
+    for slot in slots(table, vdd) if grid is None else grid:
         start, end = slot - CONVERSION_START, slot - CONVERSION_END
         if start < time[0]:
             raise OverloadError(f"the conversion read at {slot:.4g} s starts before the run")
@@ -231,9 +239,54 @@ def shock_figures_from(table, vdd, vexc, cf_unit):
     return figures
 
 
+def release_grid(table, t_zero):
+    """Slots of conversions 0 on, where period 0 starts at t_zero."""
+    last = table["time"][-1] - SAMPLE_DELAY - t_zero - PERIOD - FLAG_RISE
+    if last < 0:
+        raise OverloadError("the run ends before conversion 0 is read")
+    return t_zero + PERIOD + FLAG_RISE + PERIOD * np.arange(int(last / PERIOD) + 1)
+
+
+def release_state(table, vdd, t_zero):
+    """OUT's distance from VDD and the overload latches set at the release,
+    where a stale latch would be read."""
+    time = table["time"]
+    when = t_zero + STALE_READ
+    gap = vdd - min(value_at(time, table[name], when) for name in ("outp", "outn"))
+    latches = sum(value_at(time, table[name], when) > vdd / 2 for name in ("ovl", "ovlv"))
+    if gap > RAIL_BAND:
+        raise OverloadError(f"OUT is {1e3 * gap:.4g} mV below VDD at the release, not at the rail")
+    if latches == 0:
+        raise OverloadError("no overload latch is set at the release")
+    return gap, latches
+
+
+def release_figures_from(table, vdd, vexc, cf_unit, t_zero):
+    """Flag errors and worst error against VEXC dC/Cf of every conversion
+    after the first complete one since the release."""
+    gap, latches = release_state(table, vdd, t_zero)
+    held = conversions(table, vdd, grid=release_grid(table, t_zero))[1:]
+    if not held:
+        raise OverloadError("no conversion after the first is read")
+    if any(c.overloaded or c.dc == 0 for c in held):
+        raise OverloadError("the release bench holds an input at zero or beyond full scale")
+    errors = [100 * (c.vod * RANGE_UNITS[c.range] * cf_unit / (vexc * c.dc) - 1) for c in held]
+    return {
+        "flag_errors": sum(c.over or not c.valid for c in held),
+        "err_pct": S.worst(errors),
+        "conversions": len(held),
+        "rail_gap_mv": 1e3 * gap,
+        "latches_set": latches,
+    }
+
+
 def figures(folder, vdd, bench="overload"):
     folder = Path(folder)
     params = read_params(folder / "params.txt")
+    if bench == "reset":
+        params = read_params(folder / "params.txt", ("cf_unit", "vexc", "t_zero"))
+        table = read_table(folder / "wave.txt", RESET_COLUMNS)
+        return release_figures_from(table, vdd, params["vexc"], params["cf_unit"], params["t_zero"])
     if bench == "shock":
         table = read_table(folder / "wave.txt", SHOCK_COLUMNS)
         return shock_figures_from(table, vdd, params["vexc"], params["cf_unit"])
@@ -242,7 +295,7 @@ def figures(folder, vdd, bench="overload"):
 
 
 def main(argv=None):
-    args = cli.arguments("figures of the overload and shock benches", argv, benches=("overload", "shock"))
+    args = cli.arguments("figures of the overload, shock and reset benches", argv, benches=("overload", "reset", "shock"))
     return cli.report(args.bench, lambda: figures(args.folder, cli.supply(), args.bench),
                       (PostError, S.SampleError, WaveError))
 

@@ -435,3 +435,141 @@ def test_shock_run_from_files(tmp_path, monkeypatch, capsys):
     assert "rail_margin_mv = 500" in printed
     write_run(tmp_path, shock_table())
     assert O.main(["shock", "--folder", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Release from a long reset
+# ------------------------------------------------------------------------------
+
+RELEASE = [20, -10, 25, -25, 5, -15]
+
+
+def release_table(schedule=RELEASE, gap=0.02, latches=(VDD, 0.0), **changes):
+    """conversion_table with OUT gap below VDD and the latches (ovl, ovlv) at
+    the given levels throughout."""
+    table = conversion_table(schedule, **changes)
+    table["outp"] = np.full_like(table["time"], VDD - gap)
+    table["outn"] = np.full_like(table["time"], VDD - gap / 2)
+    table["ovl"] = np.full_like(table["time"], latches[0])
+    table["ovlv"] = np.full_like(table["time"], latches[1])
+    return table
+
+
+def release_figures(**changes):
+    return O.release_figures_from(release_table(**changes), VDD, VEXC, CF, START)
+
+
+def test_release_known_answer():
+    figures = release_figures(gains=[1.0, 1.012, 1.0, 0.985, 1.0, 1.004])
+    assert figures["flag_errors"] == 0
+    assert figures["conversions"] == len(RELEASE) - 1
+    assert figures["err_pct"] == pytest.approx(-1.5, abs=1e-6)
+
+
+def test_release_worst_in_both_orders():
+    figures = release_figures(gains=[1.0, 0.985, 1.0, 1.012, 1.0, 1.0])
+    assert figures["err_pct"] == pytest.approx(-1.5, abs=1e-6)
+    figures = release_figures(gains=[1.0, 1.0, 0.988, 1.0, 1.015, 1.0])
+    assert figures["err_pct"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_release_sees_factor_of_two_and_sign():
+    assert release_figures(gains=[1, 1, 2.0, 1, 1, 1])["err_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert release_figures(gains=[1, 1, 1, -1.0, 1, 1])["err_pct"] == pytest.approx(-200.0, abs=1e-6)
+    figures = O.release_figures_from(release_table(), VDD, VEXC, 2 * CF, START)
+    assert figures["err_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_release_high_range_against_four_units():
+    table = release_table(gains=[0.25] * len(RELEASE))
+    table["range"][:] = VDD
+    figures = O.release_figures_from(table, VDD, VEXC, CF, START)
+    assert figures["err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_release_leaves_out_the_first_conversion_only():
+    flags = ["over", "valid", "valid", "valid", "valid", "valid"]
+    figures = release_figures(flags=flags, gains=[2.0, 1, 1, 1, 1, 1])
+    assert figures["flag_errors"] == 0
+    assert figures["err_pct"] == pytest.approx(0.0, abs=1e-6)
+    flags = ["valid", "over", "valid", "valid", "valid", "valid"]
+    figures = release_figures(flags=flags, gains=[1, 2.0, 1, 1, 1, 1])
+    assert figures["flag_errors"] == 1
+    assert figures["err_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("flag", ["over", "none", "both"])
+def test_release_each_wrong_flag_counts(flag):
+    flags = ["valid"] * len(RELEASE)
+    flags[4] = flag
+    assert release_figures(flags=flags)["flag_errors"] == 1
+
+
+def test_release_every_conversion_flagged_over():
+    flags = ["over"] * len(RELEASE)
+    assert release_figures(flags=flags)["flag_errors"] == len(RELEASE) - 1
+
+
+def test_release_slots_from_period_zero_not_from_the_flags():
+    # Conversions 0 to 2 raise no flag, so the first edge lies at conversion 3
+    flags = ["none", "none", "none", "valid", "valid", "valid"]
+    assert release_figures(flags=flags)["flag_errors"] == 2
+
+
+def test_release_sample_taken_at_its_own_time():
+    assert release_figures(wrong_after=30.0)["err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert abs(release_figures(wrong_after=29.0)["err_pct"]) > 100
+
+
+def test_release_input_at_zero_or_beyond_full_scale_fails():
+    for schedule in ([20, -10, 0, 5], [20, -10, 100, 5]):
+        with pytest.raises(O.OverloadError):
+            O.release_figures_from(release_table(schedule), VDD, VEXC, CF, START)
+
+
+def test_release_run_too_short_fails():
+    with pytest.raises(O.OverloadError):
+        O.release_figures_from(release_table([20]), VDD, VEXC, CF, START)
+    table = release_table()
+    with pytest.raises(O.OverloadError):
+        O.release_figures_from(table, VDD, VEXC, CF, table["time"][-1])
+
+
+def test_release_state_known():
+    figures = release_figures(gap=0.035, latches=(0.0, VDD))
+    assert figures["rail_gap_mv"] == pytest.approx(35.0)
+    assert figures["latches_set"] == 1
+    assert release_figures(latches=(VDD, VDD))["latches_set"] == 2
+
+
+def test_release_state_read_before_period_zero():
+    # OUT leaves the rail and the latch clears at tick 31.0, after the read
+    table = release_table()
+    later = table["time"] > START - TICK
+    table["outp"][later] = VDD / 2
+    table["ovl"][later] = 0.0
+    figures = O.release_figures_from(table, VDD, VEXC, CF, START)
+    assert figures["rail_gap_mv"] == pytest.approx(20.0)
+    table["outp"][table["time"] > START - 2 * TICK] = VDD / 2
+    with pytest.raises(O.OverloadError, match="rail"):
+        O.release_figures_from(table, VDD, VEXC, CF, START)
+
+
+def test_release_off_the_rail_or_no_latch_fails():
+    with pytest.raises(O.OverloadError, match="rail"):
+        release_figures(gap=0.3)
+    with pytest.raises(O.OverloadError, match="latch"):
+        release_figures(latches=(0.0, 0.0))
+
+
+def test_release_run_from_files(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, release_table(gains=[1, 1, 1, 1.02, 1, 1]), columns=O.RESET_COLUMNS)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert O.main(["reset", "--folder", str(tmp_path)]) == 1
+    with open(tmp_path / "params.txt", "a") as params:
+        params.write(f"t_zero {START}\n")
+    assert O.main(["reset", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "flag_errors = 0" in printed
+    assert "err_pct = 2" in printed
+    assert "conversions = 5" in printed
