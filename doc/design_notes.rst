@@ -913,8 +913,8 @@ puts one shock on each falling edge of the watch from 21.5 to 30.5 on the
 two lines in turn, holds a shock to the next strobe, and pulses both lines
 across the falling edges at 0.5, 17.5, 19.5, 20.5 and 31.5, which no
 decision reads. A reset in the level shift with OVL still high leaves the
-lines high at 30.5 after the release, and the first hand-over is then
-skipped as after an overloaded period. The testbench also follows which
+lines high at 30.5 after the release, where no decision may read them
+(note 18.1). The testbench also follows which
 period each pair sampled, so VALID must show the sample of the period before
 and OVER the last normal one.
 
@@ -1085,3 +1085,75 @@ The crossings at sf and fs (benches/crossings.toml) were started once with
 run there took more than the 30 minutes that signoff allows a run, and no
 crossing figure of the final hold was recorded. The unflagged band of note
 15.5 was measured before the hold's hand-over repair and was not run again.
+
+18. Release from a long reset
+=============================
+
+The figures of this section come from ``signoff sim`` runs of the reset
+bench (benches/reset.sp) and of scratch copies of it and of the overload
+bench, on the extraction of the drawn core with every other cell as its
+schematic, at the corner named. The runs with the old sequencer are on commit
+ec09344 and those with the mended one on the work tree of the commit that
+mended it.
+
+18.1 Stale latch read after the release
+---------------------------------------
+
+In reset pair B holds, and each buffer's only feedback is its C_H, so leakage
+moves both outputs together until they reach a rail (about 41 V/s at fs_hot
+and ff_hot, 18 ms to the upper rail at fs_hot). The comparators' latches keep
+their state through reset. The release counts as tick 30, and the half-tick
+register took the lines at 30.5 as a decision of the watch, although no
+strobe or watch had run since the reset. A latch left high therefore skipped
+the first hand-over, and B kept holding the railed output. At fs_hot and
+ff_hot that state then held itself. With OUT within 25 mV of VDD the off hd
+PMOS of the tracking pair conducted about 0.94 uA (fs_hot) from OUT into
+vout, whose common mode no loop controls from re opening at 19.5 to the end
+of the level shift. vout's common mode stood 0.17 V above VCM at 21.0 and
+kept rising, the watch flagged the period by 22.0, and the pairs again did
+not hand over.
+
+The half-tick register now reads the lines only while the watch runs, from
+21.5 to 30.5 of a period that has had its strobe, so the first hand-over
+always follows the release and the new holder, charged on VCM in reset,
+brings both buffers back to VCM. Nothing else in the logic or the circuit
+changed. The reset bench starts from the operating point with RST_N low, B's
+top plates and the buffer inputs 0.2 V below VCM, its bottom plates at VDD
+and both latches set, and holds +20, -10, +25, -25, +5 and -15 fF in the low
+range. It gave the figures below, over the five conversions after the first
+complete one.
+
+.. table:: Conversions after the release with both outputs at the upper rail
+
+   ========= =========== ============ ======================== ========================
+   Corner    OUT to VDD  Latches set  Old sequencer            Mended sequencer
+   ========= =========== ============ ======================== ========================
+   tt        5.3 mV      2            0 flagged, -0.857%       0 flagged, -0.857%
+   ss_cold   1.1 mV      2            0 flagged, -0.922%       0 flagged, -0.921%
+   ss_hot    6.2 mV      2            0 flagged, -0.887%       0 flagged, -0.888%
+   ff_hot    21.2 mV     2            5 flagged, -100.2%       0 flagged, -0.853%
+   fs_hot    23.8 mV     2            5 flagged, -100.0%       0 flagged, -0.896%
+   ========= =========== ============ ======================== ========================
+
+With the mended sequencer the first complete conversion was valid too, within
+-0.47% at fs_hot. A scratch copy of the bench that starts both outputs at the
+lower rail (top plates 0.2 V above VCM, bottom plates at VSS) gave every
+conversion valid within -0.92% at all five corners. tb/seq_tb.sv now expects
+the first hand-over after every release, and the old sequencer gave 21102
+sequence failures there.
+
+18.2 Common-mode drift through a long overload
+----------------------------------------------
+
+The holding pair keeps the last normal sample through overloaded periods, and
+its common mode drifts as in reset. A scratch copy of the overload bench with
+OUTP and OUTN saved read the common mode 0.41 mV higher each overloaded
+period at fs_hot and at ff_hot, with OUTP - OUTN held within 2 uV. At that
+rate the higher output of a full-scale sample reaches the upper rail after
+about 800 overloaded periods (8 ms) at fs_hot and about 1300 (13 ms) at
+ff_hot, and the first normal conversion after such an overload would meet
+the leakage of note 18.1 with a holder that the release does not renew. This
+was inferred from the drift rate and the release runs and was not simulated
+end to end, and the channel has no defence against it yet. It stands on the
+pending list.
+

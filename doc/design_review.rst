@@ -615,3 +615,10 @@ schematic).
        early sample phase; the weighting of a moving dC is not modelled
      - tb/logic_tb.sv (row logic_bench); model bench (row model_agree,
        static); a sample-by-sample comparison on a moving input is not run
+   * - 50
+     - A stale latch read at 30.5 after a long reset skipped the first
+       hand-over, so the railed holder flagged every conversion at fs_hot
+       and ff_hot.
+     - row missed
+     - seq reads the lines only in the watch
+     - reset bench (reset_flags, reset_sens)

@@ -221,10 +221,12 @@ module seq (
       if      (tick == 5'd2)  over <= primed & over_held;
       else if (tick == 5'd30) over <= 1'b0;
 
-      // Either comparator's latch follows it while st is high
+      // Either comparator's latch follows it while st is high. The lines are
+      // read only while the watch runs, because after the release the latches
+      // still hold what reset left in them and 30.5 comes before any strobe.
       if (tick == 5'd18)
         overload <= ovl | ovlv;
-      else if (tick >= 5'd21 && tick <= 5'd30 && (ovl | ovlv))
+      else if (watch && (ovl | ovlv))
         overload <= 1'b1;
 
       // The hold changes pairs at 31.5 after a normal period, and the pair

@@ -140,7 +140,7 @@ module seq_tb;
   int   period = -2;           // -1 for the ticks before the first period
   int   half = 0;
   int   epoch = 0;             // releases so far
-  logic released_overload = 1'b0;
+  logic stale_lines = 1'b0;
   realtime edge_time = 0;
   logic [1:0] range_sync = 2'b00;
   logic rng_expected = 1'b0;
@@ -155,7 +155,7 @@ module seq_tb;
     rising_edges = 0;
     position = -1;
     period = -2;
-    released_overload = 1'b0;
+    stale_lines = 1'b0;
   end
 
   // Reference of the RANGE synchroniser, cleared by RST_N
@@ -179,8 +179,8 @@ module seq_tb;
     if (position >= 0) begin
       half = (RELEASE_HALF + position) % HALVES;
       period = (RELEASE_HALF + position) / HALVES - 1;
-      // The lines carry what they held through reset at 30.5 after the release
-      if (period == -1 && half == WATCH_LAST) released_overload = (ovl | ovlv) === 1'b1;
+      // The lines carry what they held through reset to 30.5 after the release
+      if (period == -1 && half == WATCH_LAST) stale_lines = (ovl | ovlv) === 1'b1;
     end
     if (!clk && rst_n && (position < 0 || half == 1)) rng_expected = range_sync[1];
     -> placed;
@@ -193,12 +193,10 @@ module seq_tb;
   // ------------------------------------------------------------------------------
 
   // Half tick of the overload decision of a period, 0 for none. The strobe
-  // wins over a shock, and the period before the first reads the lines at
-  // 30.5 after the release.
+  // wins over a shock, and the ticks before the first period decide nothing.
   function automatic int decision(int k);
     int code;
-    if (k < -1) return 0;
-    if (k == -1) return released_overload ? WATCH_LAST : 0;
+    if (k < 0) return 0;
     code = plan(epoch, k);
     if (strobe_lines(code) != 0) return STROBE;
     return shock_half(code);
@@ -209,8 +207,7 @@ module seq_tb;
   endfunction
 
   // Pair that holds OUT through period k. B holds in reset, the release hands
-  // the hold to A at 31.5 unless the lines read an overload at 30.5, and
-  // every normal period swaps the pairs.
+  // the hold to A at 31.5, and every normal period swaps the pairs.
   function automatic int holder(int k);
     int pair;
     pair = B;
@@ -582,13 +579,13 @@ module seq_tb;
     #(22.6 * TICK) range = 1'b0;
 
     // Reset in the level shift after a held shock, so the lines are still
-    // high at the release and the first hand-over is skipped
+    // high at 30.5 after the release, where no decision may read them
     wait (period == 13);
     #(25.3 * TICK) rst_n = 1'b0;
     #(3.6 * TICK) range = 1'b1;
     #(1.2 * TICK) rst_n = 1'b1;
     wait (period == 0);
-    if (!released_overload) fail("the lines were not high at 30.5 after the release");
+    if (!stale_lines) fail("the lines were not high at 30.5 after the release");
 
     // A reset pulse shorter than half a tick in the estimate, with OVL
     // unknown until the first strobe after it
