@@ -1140,7 +1140,10 @@ With the mended sequencer the first complete conversion was valid too, within
 lower rail (top plates 0.2 V above VCM, bottom plates at VSS) gave every
 conversion valid within -0.92% at all five corners. tb/seq_tb.sv now expects
 the first hand-over after every release, and the old sequencer gave 21102
-sequence failures there.
+sequence failures there. The transfer bench at ss_cold gave the same four
+figures to six digits with either sequencer (old on ec09344, mended in the
+run of .ci/run on commit f9e9d46), so a release from a short reset is
+unchanged.
 
 18.2 Common-mode drift through a long overload
 ----------------------------------------------

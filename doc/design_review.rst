@@ -579,8 +579,8 @@ schematic).
      - The buffers' offset now reaches the output, estimated at about
        3.4 mV sigma differential with the current sources.
      - row missed (offset)
-     - not yet found: 28.4 mV at tt in the run of .ci/run on commit
-       083f6b8, against 18.2 mV before the hold's hand-over repair (design
+     - not yet found: 28.2 mV at tt in the run of .ci/run on commit
+       f9e9d46, against 18.2 mV before the hold's hand-over repair (design
        note 17.3)
      - offset bench at tt, 30 mismatch samples (row offset, on the pending
        list)

@@ -67,6 +67,8 @@ TITLES = {
     "square":                   "Slope, alternating against repeated input",
     "square_vo":                "vo at the end of the level shift",
     "square_settle":            "Output settling where VALID rises",
+    "reset_flags":              "Flagged conversions after a long reset",
+    "reset_sens":               "Error of the conversions after a long reset",
     "startup_sense_cm":         "Sense-node common mode after a short reset",
     "ovd_fs_margin":            "Overload threshold above full scale",
     "ovd_fs_margin_low_supply": "Overload threshold above full scale",

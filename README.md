@@ -24,50 +24,48 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 083f6b8 with an empty HOME, on 8 cores. It took 77 min 25 s of wall time, which is over the 30 minutes that CI may take (from its 33rd minute to its 75th, transfer runs of `make crossings` shared the machine at low priority), and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF FAIL for `signoff/romer.toml`. In that run the simulations of the rows took 3467 s and the planted faults 1083 s, and all four faults were caught. Every row runs at five corners: tt 1.8 V 27 C, ss 1.62 V at -40 C and 105 C with R and C high, ff 1.98 V 105 C with R and C low, and fs 1.62 V 105 C with R and C low (fs_hot). The channel benches simulate the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic; the OTA and comparator rows are schematic, the sequencer rows RTL or gates, and model_agree is the model against the same extracted channel. signoff words every row of this configuration as met "on the schematic" whatever the decks simulate. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
+The figures below come from one run of `.ci/run` in a clean clone of commit f9e9d46 with an empty HOME, on 8 cores. It took 26 min 0 s of wall time and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF OPEN for `signoff/romer.toml`, whose two failing rows stand on the pending list. In that run the simulations of the rows took 1147 s and the planted faults 378 s, and all four faults were caught. Every row runs at five corners: tt 1.8 V 27 C, ss 1.62 V at -40 C and 105 C with R and C high, ff 1.98 V 105 C with R and C low, and fs 1.62 V 105 C with R and C low (fs_hot). The channel benches simulate the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic; the OTA and comparator rows are schematic, the sequencer rows RTL or gates, and model_agree is the model against the same extracted channel. signoff words every row of this configuration as met "on the schematic" whatever the decks simulate. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
 
-After that run, VALID and OVER were moved from tick 1.5 to 2.5 (commit 7e6c83d), because the output had not settled at 1.5 at ss_cold, and the square bench alone was run again at the five corners. The row square_settle gives those runs. No other bench was run again on 7e6c83d, so the other figures are of VALID at 1.5; the benches read every held sample at tick 29.5 of its slot, so the flags' edge does not move them. The datasheet's generated tables could not be made from the run of 083f6b8, because its report holds one row (shock_rails) as a configuration error, so doc/datasheet.rst still gives the tables of the earlier run that it names.
-
-Three rows are missed and stand on `signoff/pending`: the offset (28.4 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, which a run with the older shsw traced most of the rise to), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The channel is therefore not signed off.
+Three rows are missed and stand on `signoff/pending`: the offset (28.2 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, which a run with the older shsw traced most of the rise to), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The list also holds a failure that was found and not yet mended: an overload of several milliseconds is expected to leave the channel flagging every conversion (design note 18.2). The channel is therefore not signed off.
 
 | Row | Limit | Worst figure | Where | At fs_hot | Status in the run |
 |---|---|---|---|---|---|
-| Slope error of the whole channel, both ranges (`function_typ`) | -3 to 3 % | -0.50376 % | tt | -- | met |
-| Slope error of the whole channel, both ranges (`function`) | -3 to 3 % | -0.74169 % | fs_hot | -0.74169 | met |
-| Sensitivity error, low range (`sens_low`) | -3 to 3 % | -0.66748 % | fs_hot | -0.66748 | met |
-| Sensitivity error, high range (`sens_high`) | -3 to 3 % | -0.61981 % | fs_hot | -0.61981 | met |
-| Nonlinearity, low range, 11 points (`inl_low`) | <= 0.5 % FS | 0.079961 % FS | fs_hot | 0.079961 | met |
-| Nonlinearity, high range, 11 points (`inl_high`) | <= 0.5 % FS | 0.048136 % FS | fs_hot | 0.048136 | met |
+| Slope error of the whole channel, both ranges (`function_typ`) | -3 to 3 % | -0.50381 % | tt | -- | met |
+| Slope error of the whole channel, both ranges (`function`) | -3 to 3 % | -0.74189 % | fs_hot | -0.74189 | met |
+| Sensitivity error, low range (`sens_low`) | -3 to 3 % | -0.66758 % | fs_hot | -0.66758 | met |
+| Sensitivity error, high range (`sens_high`) | -3 to 3 % | -0.62023 % | fs_hot | -0.62023 | met |
+| Nonlinearity, low range, 11 points (`inl_low`) | <= 0.5 % FS | 0.079773 % FS | fs_hot | 0.079773 | met |
+| Nonlinearity, high range, 11 points (`inl_high`) | <= 0.5 % FS | 0.049758 % FS | fs_hot | 0.049758 | met |
 | Input-referred noise at 500 Hz, estimate (`noise`) | <= 1.5 aF/rtHz | 1.369 aF/rtHz | ss_hot | 1.337 | met |
 | Input-referred noise at 500 Hz, estimate (`noise_stretch`) | <= 1 (stretch) aF/rtHz | 1.369 aF/rtHz | ss_hot | 1.337 | reported |
-| Sensitivity shift, 2 to 6 pF (`parasitic`) | -1 to 1 % | -0.22355 % | fs_hot | -0.22355 | met |
-| Differential output offset at dC = 0 (`offset`) | -20 to 20 mV | 28.397 mV | tt | -- | missed, pending |
-| Error of the 8th sample after RANGE toggles (`range_toggle`) | <= 0.5 % FS | 0.44696 % FS | fs_hot | 0.44696 | met |
-| Supply current with the sequencer (`supply`) | <= 500 uA | 381.02 uA | tt | -- | met |
+| Sensitivity shift, 2 to 6 pF (`parasitic`) | -1 to 1 % | -0.22378 % | fs_hot | -0.22378 | met |
+| Differential output offset at dC = 0 (`offset`) | -20 to 20 mV | 28.187 mV | tt | -- | missed, pending |
+| Error of the 8th sample after RANGE toggles (`range_toggle`) | <= 0.5 % FS | 0.44692 % FS | fs_hot | 0.44692 | met |
+| Supply current with the sequencer (`supply`) | <= 500 uA | 380.57 uA | tt | -- | met |
 | Phase margin, charge amplifier (`stab_ca`) | >= 45 deg | 49.082 deg | ss_cold | 51.459 | met |
 | Phase margin, common-mode loop (`stab_cm`) | >= 45 deg | 50.262 deg | ss_cold | 69.357 | met |
 | Phase margin, sample-and-hold buffers (`stab_sh`) | >= 45 deg | 83.477 deg | fs_hot | 83.477 | met |
 | Reference settling after the supply ramp (`startup`) | <= 20 us | 1.8015 us | ss_cold | 0.94157 | met |
-| Model sensitivity against the transistors (`model_agree`) | -2 to 2 % | 0.5636 % | ff_hot | 0.4499 | met |
+| Model sensitivity against the transistors (`model_agree`) | -2 to 2 % | 0.5636 % | ff_hot | 0.4504 | met |
 | Model SNDR, 500 Hz 20 fF tone (`model_sndr`) | reported dB | 36.69 dB | ss_cold | 33.49 | reported |
 | Area of the drawn core (`area`) | reported um2 | 13453 um2 | the bounding box of ctcore | -- | reported |
 | Logic bench failures around the model (`logic_bench`) | <= 0  | 0 | tt | -- | met |
 | Unknown outputs after reset (`logic_reset`) | <= 0  | 0 | tt | -- | met |
 | Sequencer routing violations (`flow_route`) | <= 0  | 0 | tt | -- | met |
-| Sequencer setup slack, 5% derate (`flow_setup`) | >= 0 ns | 9.388 ns | tt | -- | met |
-| Sequencer hold slack, 5% derate (`flow_hold`) | >= 0 ns | 0.086 ns | tt | -- | met |
+| Sequencer setup slack, 5% derate (`flow_setup`) | >= 0 ns | 9.396 ns | tt | -- | met |
+| Sequencer hold slack, 5% derate (`flow_hold`) | >= 0 ns | 0.064 ns | tt | -- | met |
 | OTA gain at VCM (`ota_gain_mid`) | >= 74 dB | 79.805 dB | ss_cold | 80.166 | met |
 | OTA gain at VCM +/- 0.42 V (`ota_gain_ends`) | >= 55 dB | 59.301 dB | fs_hot | 59.301 | met |
 | OTA gain, average over the swing (`ota_gain_average`) | >= 70 dB | 72.481 dB | fs_hot | 72.481 | met |
-| vout from the rails, 100 fF in the low range (`range_rails`) | >= 0 mV | 29.08 mV | ss_cold | 98.225 | met |
+| vout from the rails, 100 fF in the low range (`range_rails`) | >= 0 mV | 29.053 mV | ss_cold | 98.224 | met |
 | Reference current (`startup_iref`) | 4 to 24 uA | 8.3414 uA | ss_cold | 16.958 | met |
 | Reference currents of two ramps apart (`startup_agree`) | <= 1 % | 2.446e-6 % | ff_hot | 6.4278e-7 | met |
-| Sense-node common mode after a short reset (`startup_sense_cm`) | -50 to 50 mV | -11.027 mV | ff_hot | -7.4297 | met |
-| Low over high range output at 20 fF (`range_step`) | 3.96 to 4.04  | 3.9985 | fs_hot | 3.9985 | met |
+| Sense-node common mode after a short reset (`startup_sense_cm`) | -50 to 50 mV | -10.925 mV | ff_hot | -7.4401 | met |
+| Low over high range output at 20 fF (`range_step`) | 3.96 to 4.04  | 3.9986 | fs_hot | 3.9986 | met |
 | Phase margin, gain-boost loops (`stab_boost`) | >= 45 deg | 75.487 deg | fs_hot | 75.487 | met |
 | Phase margin, VCM buffer (`stab_vcm`) | >= 45 deg | 90.527 deg | ff_hot | 90.922 | met |
 | Sequencer testbench failures (`sequence_bench`) | <= 0  | 0 | tt | -- | met |
-| Output offset per mV of OTA input offset (`storage`) | -0.6 to 0.6 mV/mV | 0.34631 mV/mV | ff_hot | 0.14898 | met |
+| Output offset per mV of OTA input offset (`storage`) | -0.6 to 0.6 mV/mV | 0.32596 mV/mV | ff_hot | 0.13193 | met |
 | Overload threshold above full scale (`ovd_fs_margin`) | >= 30 mV | 42.462 mV | fs_hot | 42.462 | met |
 | Overload threshold above full scale (`ovd_fs_margin_low_supply`) | >= 30 mV | 42.431 mV | ff_hot vdd=1.62 | -- | met |
 | Overload comparator trip error (`ovd_trip_error`) | -10 to 10 mV | -0.13167 mV | ss_cold | 0.11247 | met |
@@ -75,19 +73,21 @@ Three rows are missed and stand on `signoff/pending`: the offset (28.4 mV agains
 | Overload comparator offset, ON side (`ovd_offset_neg`) | -30 to 30 mV | 11.556 mV | tt | -- | met |
 | Overload latch errors (`ovd_latch`) | <= 0  | 0 | tt | 0 | met |
 | Overload strobe kickback (`ovd_kick`) | <= 1 mV | 0.004 mV | tt | 0.002 | met |
-| vo and vout from the rails, 100 fF overloads (`overload_rails`) | >= 0 mV | 29.039 mV | ss_cold | 98.197 | met |
-| Error of the first sample after an overload (`overload_recovery`) | -3 to 3 % | -0.86337 % | fs_hot | -0.86337 | met |
+| vo and vout from the rails, 100 fF overloads (`overload_rails`) | >= 0 mV | 29.022 mV | ss_cold | 98.195 | met |
+| Error of the first sample after an overload (`overload_recovery`) | -3 to 3 % | -0.86283 % | fs_hot | -0.86283 | met |
 | Wrongly flagged samples through overloads (`overload_flags`) | <= 0  | 0 | tt | 0 | met |
 | Wrongly flagged samples through shocks (`shock`) | <= 0  | 0 | tt | 0 | met |
-| vo and vout from the rails through shocks (`shock_rails`) | >= 0 mV | -16.478 mV | fs_hot | -16.478 | missed, pending; the run read the row's attempt list as file names (configuration error, since removed) |
-| Decision on a shock before the track ends (`shock_lead`) | >= 0 ticks | 3.4994 ticks | ss_hot | 7.5005 | met |
-| Slope, alternating against repeated input (`square`) | -0.05 to 0.05 % | -0.043274 % | fs_hot | -0.043274 | met |
-| vo at the end of the level shift (`square_vo`) | <= 60 mV | 54.605 mV | fs_hot | 54.605 | met |
-| Output settling where VALID rises (`square_settle`) | <= 0.8 mV | 0.668 mV | ss_cold | 0.0546 | met with VALID at 2.5 (square bench on commit 7e6c83d); 19.6 mV at ss_cold in the run below, with VALID at 1.5 |
+| vo and vout from the rails through shocks (`shock_rails`) | >= 0 mV | -16.465 mV | fs_hot | -16.465 | missed, pending |
+| Decision on a shock before the track ends (`shock_lead`) | >= 0 ticks | 3.4993 ticks | ss_hot | 7.5009 | met |
+| Slope, alternating against repeated input (`square`) | -0.05 to 0.05 % | -0.044088 % | fs_hot | -0.044088 | met |
+| vo at the end of the level shift (`square_vo`) | <= 60 mV | 54.604 mV | fs_hot | 54.604 | met |
+| Output settling where VALID rises (`square_settle`) | <= 0.8 mV | 0.6683 mV | ss_cold | 0.0546 | met |
+| Flagged conversions after a long reset (`reset_flags`) | <= 0  | 0 | tt | 0 | met |
+| Error of the conversions after a long reset (`reset_sens`) | -3 to 3 % | -0.92062 % | ss_cold | -0.89597 | met |
 
 The drawn core passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with netgen, in the same run.
 
-The output is valid from tick 2.5 to 30.5 of each 32-tick period, 87.5% of it. An input beyond full scale is flagged by OVER once its estimate, or vout or vo in the level shift, passes the comparator's threshold at 9/11 of VDD. The band between full scale and that threshold was measured per corner before the hold's hand-over repair (design note 15.5) and not since: at tt, ss_cold and ss_hot up to 36 fF was converted without a flag, at ff_hot 34 fF, and at fs_hot the band lies between 25 and 28 fF. Through overloaded periods the holding pair keeps the last normal sample; it moved by less than 2 uV a period over three periods at fs_hot (design note 14.5).
+The output is valid from tick 2.5 to 30.5 of each 32-tick period, 87.5% of it. An input beyond full scale is flagged by OVER once its estimate, or vout or vo in the level shift, passes the comparator's threshold at 9/11 of VDD. The band between full scale and that threshold was measured per corner before the hold's hand-over repair (design note 15.5) and not since: at tt, ss_cold and ss_hot up to 36 fF was converted without a flag, at ff_hot 34 fF, and at fs_hot the band lies between 25 and 28 fF. Through overloaded periods the holding pair keeps the last normal sample; it moved by less than 2 uV a period over three periods at fs_hot (design note 14.5). The reset bench releases the channel from a long reset with both outputs at the upper rail and both overload latches set, and every conversion after the first is valid (rows reset_flags and reset_sens).
 
 The layout of the core is shown below (`make layout-png`, from the drawn GDS): the Cf banks and their dummy ring at the top, the switch rows in the middle, and the C_CLS arrays at the bottom.
 
