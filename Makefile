@@ -55,14 +55,14 @@ mc: build
 
 # Each block's shortest bench at the crossings, outside CI; logs in
 # build/crossings, one run folder a run, so make -j runs them side by side.
-# The channel's staircase runs at every crossing, and the overload bench at
-# the skewed and passive crossings where the first sample after an overload
-# is most at risk.
+# The channel's staircase and the release from a long reset run at every
+# crossing, and the overload bench at the skewed and passive crossings where
+# the first sample after an overload is most at risk.
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_rc_low ff_hot_rc_high \
              sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
              fs_cold_low fs_cold_high fs_hot_low fs_hot_high \
              sf_hot_high_rc_high sf_cold_low_rc_high fs_cold_low_rc_low
-CROSSED   := startup ota ctcore_switch core sh_check shbuf_loop ovd transfer
+CROSSED   := startup ota ctcore_switch core sh_check shbuf_loop ovd transfer reset
 OVERLOAD_CROSSINGS := sf_hot_high_rc_high sf_cold_low_rc_high sf_hot_high sf_cold_low
 
 CROSSING_RUNS := $(foreach bench,$(CROSSED),$(CROSSINGS:%=$(BUILD)/crossings/$(bench).%.log)) \

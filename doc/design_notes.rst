@@ -1143,7 +1143,11 @@ the first hand-over after every release, and the old sequencer gave 21102
 sequence failures there. The transfer bench at ss_cold gave the same four
 figures to six digits with either sequencer (old on ec09344, mended in the
 run of .ci/run on commit f9e9d46), so a release from a short reset is
-unchanged.
+unchanged. ``make crossings`` now runs the reset bench at all fifteen
+crossings of benches/crossings.toml. Run on commit 10b350c, each released
+with OUT within 26 mV of VDD and both latches set, and each held every
+conversion after the first valid, with the worst error -0.923% at
+ss_cold_rc_low and -0.842 to -0.914% at the eleven sf and fs crossings.
 
 18.2 Common-mode drift through a long overload
 ----------------------------------------------
