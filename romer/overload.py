@@ -282,11 +282,11 @@ def release_figures_from(table, vdd, vexc, cf_unit, t_zero):
 
 def figures(folder, vdd, bench="overload"):
     folder = Path(folder)
-    params = read_params(folder / "params.txt")
     if bench == "reset":
         params = read_params(folder / "params.txt", ("cf_unit", "vexc", "t_zero"))
         table = read_table(folder / "wave.txt", RESET_COLUMNS)
         return release_figures_from(table, vdd, params["vexc"], params["cf_unit"], params["t_zero"])
+    params = read_params(folder / "params.txt")
     if bench == "shock":
         table = read_table(folder / "wave.txt", SHOCK_COLUMNS)
         return shock_figures_from(table, vdd, params["vexc"], params["cf_unit"])
