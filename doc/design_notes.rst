@@ -1149,7 +1149,20 @@ with OUT within 26 mV of VDD and both latches set, and each held every
 conversion after the first valid, with the worst error -0.923% at
 ss_cold_rc_low and -0.842 to -0.914% at the eleven sf and fs crossings.
 
-18.2 Common-mode drift through a long overload
+18.2 Release state lost at the first clock edge
+-----------------------------------------------
+
+The first reset bench set only the buffer inputs 0.2 V below VCM. The
+sequencer's outputs are low at the operating point, so every hold switch is
+open there and B's plates took their own operating points. When hde_b closed
+at the first clock edge the buffer input shared charge with B's top plate near
+VCM, and at ss_cold OUT sat 709 mV below VDD at the release, so the bench
+tested a state near VCM. B's plates now start at the same levels as the
+buffer inputs and OUT's, and romer.overload checks at 30.5 that OUT is within
+0.1 V of VDD and a latch is set, and fails the run otherwise. OUT then sat
+1.1 to 23.8 mV below VDD at the five corners.
+
+18.3 Common-mode drift through a long overload
 ----------------------------------------------
 
 The holding pair keeps the last normal sample through overloaded periods, and

@@ -26,7 +26,7 @@ romer-sense is a switched-capacitor capacitance-to-voltage readout for a differe
 
 The figures below come from one run of `.ci/run` in a clean clone of commit f9e9d46 with an empty HOME, on 8 cores. It took 26 min 0 s of wall time and ended SIGNOFF PASS for `signoff/ctcore.toml` and SIGNOFF OPEN for `signoff/romer.toml`, whose two failing rows stand on the pending list. In that run the simulations of the rows took 1147 s and the planted faults 378 s, and all four faults were caught. Every row runs at five corners: tt 1.8 V 27 C, ss 1.62 V at -40 C and 105 C with R and C high, ff 1.98 V 105 C with R and C low, and fs 1.62 V 105 C with R and C low (fs_hot). The channel benches simulate the extraction of the drawn charge-transfer core (capacitance only) with every other cell as its schematic; the OTA and comparator rows are schematic, the sequencer rows RTL or gates, and model_agree is the model against the same extracted channel. signoff words every row of this configuration as met "on the schematic" whatever the decks simulate. The noise rows are estimates from .noise in each phase's configuration, because ngspice has no periodic noise analysis.
 
-Three rows are missed and stand on `signoff/pending`: the offset (28.2 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, which a run with the older shsw traced most of the rise to), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The list also holds a failure that was found and not yet mended: an overload of several milliseconds is expected to leave the channel flagging every conversion (design note 18.2). The channel is therefore not signed off.
+Three rows are missed and stand on `signoff/pending`: the offset (28.2 mV against 20 mV, up from 18.2 mV before the hold's hand-over repair, which a run with the older shsw traced most of the rise to), the shock's rail margin at fs_hot (-16.5 mV after three recorded attempts, design note 17.2), and the stretch noise row. The list also holds a failure that was found and not yet mended: an overload of several milliseconds is expected to leave the channel flagging every conversion (design note 18.3). The channel is therefore not signed off.
 
 | Row | Limit | Worst figure | Where | At fs_hot | Status in the run |
 |---|---|---|---|---|---|
