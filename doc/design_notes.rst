@@ -1166,14 +1166,17 @@ buffer inputs and OUT's, and romer.overload checks at 30.5 that OUT is within
 ----------------------------------------------
 
 The holding pair keeps the last normal sample through overloaded periods, and
-its common mode drifts as in reset. A scratch copy of the overload bench with
-OUTP and OUTN saved read the common mode 0.41 mV higher each overloaded
-period at fs_hot and at ff_hot, with OUTP - OUTN held within 2 uV. At that
-rate the higher output of a full-scale sample reaches the upper rail after
-about 800 overloaded periods (8 ms) at fs_hot and about 1300 (13 ms) at
-ff_hot, and the first normal conversion after such an overload would meet
-the leakage of note 18.1 with a holder that the release does not renew. This
-was inferred from the drift rate and the release runs and was not simulated
-end to end, and the channel has no defence against it yet. It stands on the
-pending list.
+its common mode drifts as in reset. A copy of the overload bench that also
+writes OUTP and OUTN was run on commit aa6e005 with the core extracted. At
+tick 16 of periods 5, 6 and 7, all three overloaded, it read the common mode
+0.41 mV higher each period at fs_hot and at ff_hot, with OUTP - OUTN held
+within 2 uV a period. The higher output of the held full-scale sample stood
+357 mV below VDD at fs_hot and 537 mV below it at ff_hot. At that rate it
+comes within 25 mV of VDD, where note 18.1 found the leakage, after about
+810 overloaded periods (8 ms) at fs_hot and 1240 (12 ms) at ff_hot. The
+first normal conversion after such an overload would meet that leakage with
+a holder that no release renews, and every later conversion would be
+flagged. This was inferred from the drift and the release runs and was not
+simulated end to end, and the channel has no defence against it yet. It
+stands on the pending list.
 
