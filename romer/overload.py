@@ -165,6 +165,12 @@ def flag_errors(held):
     return errors
 
 
+def sample_error(conversion, vexc, cf_unit):
+    """Error of a held sample in % of VEXC dC/Cf."""
+    ideal = vexc * conversion.dc / (RANGE_UNITS[conversion.range] * cf_unit)
+    return 100 * (conversion.vod / ideal - 1)
+
+
 def recovery_errors(held, vexc, cf_unit):
     """Error of the first normal sample after each overload, in % of VEXC dC/Cf."""
     errors = []
@@ -172,8 +178,7 @@ def recovery_errors(held, vexc, cf_unit):
         if before.overloaded and not after.overloaded:
             if after.dc == 0:
                 raise OverloadError(f"the sample after the overload at {before.slot:.4g} s has dC = 0")
-            ideal = vexc * after.dc / (RANGE_UNITS[after.range] * cf_unit)
-            errors.append(100 * (after.vod / ideal - 1))
+            errors.append(sample_error(after, vexc, cf_unit))
     if not errors:
         raise OverloadError("no normal conversion follows an overload")
     return errors
@@ -270,10 +275,9 @@ def release_figures_from(table, vdd, vexc, cf_unit, t_zero):
         raise OverloadError("no conversion after the first is read")
     if any(c.overloaded or c.dc == 0 for c in held):
         raise OverloadError("the release bench holds an input at zero or beyond full scale")
-    errors = [100 * (c.vod * RANGE_UNITS[c.range] * cf_unit / (vexc * c.dc) - 1) for c in held]
     return {
-        "flag_errors": sum(c.over or not c.valid for c in held),
-        "err_pct": S.worst(errors),
+        "flag_errors": flag_errors(held),
+        "err_pct": S.worst([sample_error(c, vexc, cf_unit) for c in held]),
         "conversions": len(held),
         "rail_gap_mv": 1e3 * gap,
         "latches_set": latches,
